@@ -1,0 +1,31 @@
+"""Settled step gain of the chain bench's held samples."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from readout import measure  # noqa: E402
+
+# first rising clock edge of the second chop period
+FIRST_EDGE = 2.005e-6
+STEP = 0.4e-3
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "chain.txt")
+    print("chain: reading %s" % path)
+    time, value = measure.read_wrdata(path)
+    samples = measure.held_samples(time, value, FIRST_EDGE)
+    high, low = measure.chopped_levels(samples)
+    print("chain: high %.5f V, low %.5f V over %d samples" % (high.mean(), low.mean(), samples.size))
+    gain = measure.step_gain(high, low, STEP)
+    print("gain = %.3f" % gain)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        print("chain: %s" % error)
+        sys.exit(1)

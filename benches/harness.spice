@@ -1,0 +1,28 @@
+* chain harness
+.include cells/input_cell.spice
+.include cells/trim_cell.spice
+.include cells/readout.spice
+
+* supply, bias, detector common mode
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vcmi cmi 0 {vdd/2}
+
+* pins through kit inverters, driven with the complement
+vg0 g0x 0 {vdd*(1-gaincode+2*floor(gaincode/2))}
+vg1 g1x 0 {vdd*(1-floor(gaincode/2))}
+vt0 t0x 0 {vdd*(1-trimcode+2*floor(trimcode/2))}
+vt1 t1x 0 {vdd*(1-floor(trimcode/2)+2*floor(trimcode/4))}
+vt2 t2x 0 {vdd*(1-floor(trimcode/4)+2*floor(trimcode/8))}
+vt3 t3x 0 {vdd*(1-floor(trimcode/8))}
+vbst bstx 0 {vdd*(1-boosted)}
+xdg0 g0x 0 0 vdd vdd gain0 sky130_fd_sc_hd__inv_2
+xdg1 g1x 0 0 vdd vdd gain1 sky130_fd_sc_hd__inv_2
+xdt0 t0x 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_2
+xdt1 t1x 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_2
+xdt2 t2x 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_2
+xdt3 t3x 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_2
+xdbst bstx 0 0 vdd vdd boost sky130_fd_sc_hd__inv_2
+xdclk clkx 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 inp inn outp outn clk ibias gain0 gain1 trim0 trim1 trim2 trim3 boost readout

@@ -1,0 +1,20 @@
+output offset after cancellation
+.param gaincode=3
+.param trimcode=8
+.param boosted=0
+.include benches/harness.spice
+
+* sampling switch held closed
+vclk clkx 0 0
+
+* detector at rest
+rsp cmi inp 2.5k
+rsn cmi inn 2.5k
+
+.control
+save outp outn sfp sfn
+op
+let offset_mv = abs(v(outp)-v(outn))*1e3
+print offset_mv
+.endc
+.end

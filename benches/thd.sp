@@ -1,0 +1,23 @@
+distortion at 0.8 Vpp differential, 1 MHz
+.param gaincode=3
+.param trimcode=8
+.param boosted=0
+.param amplitude=0.4m
+.include benches/harness.spice
+
+* 20 MHz clock, phase-locked to the tone
+vclk clkx 0 pulse({vdd} 0 5n 2n 2n 23n 50n)
+
+* detector, 1 MHz tone from 1 us on
+vsp sp cmi sin(0 {amplitude/2} 1meg 1u)
+esn sn cmi sp cmi -1
+rsp sp inp 2.5k
+rsn sn inn 2.5k
+
+.control
+save outp outn
+tran 0.25n 6.05u
+let vout = v(outp)-v(outn)
+wrdata thd.txt vout
+.endc
+.end

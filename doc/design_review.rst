@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each
+finding below was shown by hand calculation at its failing case and the plan was fixed. The last column
+names the bench or row that covers the finding; where that part is not built yet, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PMOS LVT input pair in ota_se at 1.6 V, slow, -20 C needs Vgs of 0.71 to 0.76 V, so with the
+       input at 0.9 V its tail is in triode.
+     - blocks
+     - NMOS LVT input pair, about 0.18 V left for the tail.
+     - input_op headroom table (row ``headroom_input``, ss_cold); chain at ss_cold.
+   * - R2
+     - Servo reach of +/-5 mV at the input against a 3-sigma input offset of 5.5 to 7 mV: 30 seeds miss
+       with 50 to 60% probability.
+     - misses yield_offset
+     - ota_se offset sigma of 1.2 mV or less; injection of +/-8 uA a side (+/-16 mV at the input).
+     - yield_offset at 30 seeds; servo_range with +/-12 mV at the input (row ``servo_range``).
+   * - R3
+     - gm1 (linear range +/-40 mV) saw the full chopped signal and integrated its sign, leaving 60 to
+       260 mV of output offset.
+     - blocks
+     - RC averager ahead of gm1; the model's gm1 follows a tanh law.
+     - servo_signal (row ``servo_signal``). The 10 ms model record is not built yet.
+   * - R4
+     - K changes 18 times with the gain code, so a short boost leaves 22 to 106 mV at the reset gain.
+     - blocks the reset and gain-change sequences
+     - gm1's tail scaled with the gain code; boost count from the boost loop's settling.
+     - ac prints the high-pass corner at all four codes (row ``highpass_codes``). The settle bench
+       comes with the control logic and is not built yet.
+   * - R5
+     - At 0 dB the OTA input sees 27.5 kOhm and 50 to 100 fF, a pole near the loop crossover: 25 to
+       39 deg of margin.
+     - misses pm_gain
+     - Feedback capacitor switched with t2, R_f C_f = R_in C_sum.
+     - pm_gain at both settings of both cells, string in segments. Extracted gain_cell not drawn yet.
+   * - R6
+     - The input cell's common-mode loop is a follower through R2 into the OTA's input capacitance:
+       30 to 34 deg.
+     - misses pm_input
+     - C2 of about 0.6 pF across each R2.
+     - pm_input, which prints the differential and the common-mode loop.
+   * - R7
+     - Tap switches carried the servo current near threshold: 17 kOhm and 1.3 uA at most.
+     - misses yield_offset
+     - Servo current through its own switch in series with gm2; tap switches carry nothing.
+     - gain_op prints the largest tap-switch R_on (row ``ron_taps``, ss_cold); servo_range.
+   * - R8
+     - The follower's output sat at 0.29 to 0.36 V at ss_cold, so a -0.2 V peak put its sink in
+       triode.
+     - misses thd
+     - Follower with body tied to source; trim_cell's output CM from a replica follower.
+     - thd at ss_cold; out_op prints the sink's headroom at the negative peak (row ``headroom_output``).
+   * - R9
+     - A 2 nA tail gave f_hp of 3.5 to 3.75 kHz, 25% from the limit before spread.
+     - margin at risk
+     - Tail of about 0.4 nA a side at 60 dB.
+     - highpass at three corners; crossed corners once outside CI (not run yet).
+   * - R10
+     - The trim procedure accepted garbled but finite records and ran to code 0 or 15 silently.
+     - misses the trim requirement
+     - Refuse swapped phases, spread over 2% of the step, gain outside 850 to 1150; raise when the final
+       gain is more than one step from 1000.
+     - tests/test_measure.py and tests/test_trim.py, each case of R10 and a clean record.
+   * - R11
+     - 1 kOhm units at w = 2 um give an input_cell gain sigma of 0.6%, 4.0% pre-trim at 3 sigma.
+     - margin at risk
+     - Units at w of 6 um or more.
+     - yield_gain at 30 seeds with gain_sigma printed.
+   * - R12
+     - 60 MHz of ota_se GBW gave 6 MHz, not 8, and the cascade came to 3.6 MHz at ss_cold.
+     - margin at risk
+     - ota_se GBW of 80 to 100 MHz with C2; the cascade restated per stage.
+     - bandwidth at three corners.
+
+Second reading
+--------------
+
+A second reading of the plan raised three cases. Each was checked with the shortest simulation that
+shows it, or is listed where its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - With 14 nV/rtHz over 5 MHz, each held sample carries about 30 mV rms on a 400 mV step, so a 2%
+       spread test on raw samples refuses a healthy part, and five samples leave 5% rms of gain error.
+     - The measurement averages each of the five sample positions over every chop period of the record
+       and applies the spread test to those averages.
+     - tests/test_measure.py (2000 noisy periods). The trim on the model with input noise is not built
+       yet.
+   * - S2
+     - After a gain change from 00 to 11 with a 4 mV input offset, C_int must move about 190 mV, and at
+       boost's current limit it moves 27 mV in 205 us.
+     - SEE_SERVO
+     - SEE_SETTLE
+   * - S3
+     - Powered up at code 00 from discharged nodes at 1.6 V, slow, -20 C, the differential cells can
+       latch with both outputs low.
+     - SEE_STARTUP
+     - startup bench at three corners (row ``startup``).

@@ -1,0 +1,1 @@
+"""kaycolumn readout: measurement and gain-trim procedures."""
