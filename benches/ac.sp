@@ -3,6 +3,7 @@ ac response at 60 dB, and the high-pass corner at every gain code
 .param trimcode=8
 .param boosted=0
 .include benches/harness.spice
+.include benches/pins.spice
 
 * sampling switch held closed
 vclk clkx 0 0

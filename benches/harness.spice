@@ -1,4 +1,5 @@
 * chain harness
+.include cells/input_network.spice
 .include cells/input_cell.spice
 .include cells/trim_cell.spice
 .include cells/readout.spice
@@ -8,14 +9,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vcmi cmi 0 {vdd/2}
 
-* pins through kit inverters, driven with the complement
-vg0 g0x 0 {vdd*(1-gaincode+2*floor(gaincode/2))}
-vg1 g1x 0 {vdd*(1-floor(gaincode/2))}
-vt0 t0x 0 {vdd*(1-trimcode+2*floor(trimcode/2))}
-vt1 t1x 0 {vdd*(1-floor(trimcode/2)+2*floor(trimcode/4))}
-vt2 t2x 0 {vdd*(1-floor(trimcode/4)+2*floor(trimcode/8))}
-vt3 t3x 0 {vdd*(1-floor(trimcode/8))}
-vbst bstx 0 {vdd*(1-boosted)}
+* pin drivers: kit inverters, fed with the complement from pins.spice or the bench
 xdg0 g0x 0 0 vdd vdd gain0 sky130_fd_sc_hd__inv_2
 xdg1 g1x 0 0 vdd vdd gain1 sky130_fd_sc_hd__inv_2
 xdt0 t0x 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_2

@@ -3,6 +3,7 @@ pre-trim midband gain at 60 dB
 .param trimcode=8
 .param boosted=0
 .include benches/harness.spice
+.include benches/pins.spice
 
 * sampling switch held closed
 vclk clkx 0 0

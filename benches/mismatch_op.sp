@@ -3,6 +3,7 @@ output offset after cancellation
 .param trimcode=8
 .param boosted=0
 .include benches/harness.spice
+.include benches/pins.spice
 
 * sampling switch held closed
 vclk clkx 0 0

@@ -4,6 +4,7 @@ supply power in one gain setting
 .param boosted=0
 .param step=0.4m
 .include benches/harness.spice
+.include benches/pins.spice
 
 * 20 MHz clock and the chopped step, as in use
 vclk clkx 0 pulse({vdd} 0 5n 2n 2n 23n 50n)

@@ -4,6 +4,7 @@ servo range against input offset
 .param boosted=0
 .param offset=12m
 .include benches/harness.spice
+.include benches/pins.spice
 
 * sampling switch held closed
 vclk clkx 0 0

@@ -4,6 +4,7 @@ distortion at 0.8 Vpp differential, 1 MHz
 .param boosted=0
 .param amplitude=0.4m
 .include benches/harness.spice
+.include benches/pins.spice
 
 * 20 MHz clock, phase-locked to the tone
 vclk clkx 0 pulse({vdd} 0 5n 2n 2n 23n 50n)

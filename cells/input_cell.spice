@@ -5,6 +5,6 @@
 xotap vdd vss inp fbp outp ibna ota_se
 xotan vdd vss inn fbn outn ibnb ota_se
 
-* R1, R2 and C2
+* feedback network
 xnet vss outp outn fbp fbn input_network
 .ends

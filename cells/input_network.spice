@@ -29,11 +29,18 @@ xr2n7 r2n6 r2n7 vss sky130_fd_pr__res_high_po w=6 l=17.2
 xr2n8 r2n7 r2n8 vss sky130_fd_pr__res_high_po w=6 l=17.2
 xr2n9 r2n8 fbn vss sky130_fd_pr__res_high_po w=6 l=17.2
 
-* phase-lead capacitors C2 across R2
-* 0.6 pF: keeps the common-mode follower loop, which sees R2 into the OTA input capacitance, above 55 deg
-xc2p fbp outp sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* common-mode lead capacitors
+* Each inverting input gets C2 from its own output and an equal Cx from the opposite output. In
+* common mode they add to 1.3 pF across R2, which cancels the pole of R2 into the OTA input
+* capacitance. In differential mode they cancel, so the gain stays flat and keeps its bandwidth.
+* 0.66 pF: half the common-mode lead
+xc2p fbp outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * matched to xc2p
-xc2n fbn outn sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xc2n fbn outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* matched to xc2p
+xcxp fbp outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* matched to xc2p
+xcxn fbn outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * wire load estimates
 cwire_fbp fbp vss 15f

@@ -12,10 +12,12 @@ xg1p g1b vss vss vdd vdd g1 sky130_fd_sc_hd__inv_2
 
 * signal chain
 xin vdd vss inp inn ap an ib1 ib2 input_cell
-xgain vdd vss ap an bp bn vcm g0 g0b srvp srvn ib3 gain_cell
-xtrim vdd vss bp bn cp cn vcmt g1 g1b trim0 trim1 trim2 trim3 ib4 trim_cell
+xgain vdd vss ap an bp bn bp bn vcm g0 g0b srvp srvn ib3 gain_cell
+xtrim vdd vss bp bn cp cn cp cn vcmt g1 g1b trim0 trim1 trim2 trim3 ib4 trim_cell
 xout vdd vss cp cn outp outn sfp sfn vcmt clk ib6 output_stage
 
 * offset loop
-xservo vdd vss sfp sfn srvp srvn boost g0 g1 ib5 offset_servo
+* Outputs cross to the opposite taps: current into a p-side tap lowers outn, so it raises the
+* cells' (outp - outn), which neither cell inverts.
+xservo vdd vss sfp sfn srvn srvp boost g0 g1 ib5 offset_servo
 .ends readout

@@ -1,0 +1,39 @@
+offset after a gain change from 00 to 11 under boost
+.param trimcode=8
+.param step=0.8m
+.param offset=4m
+.param tchange=5u
+.param tboost=204.8u
+.include benches/harness.spice
+
+* gain 00 to 11 and a 4096-cycle boost pulse at tchange, complements
+vg0 g0x 0 pwl(0 {vdd} {tchange} {vdd} {tchange+2n} 0)
+vg1 g1x 0 pwl(0 {vdd} {tchange} {vdd} {tchange+2n} 0)
+vbst bstx 0 pwl(0 {vdd} {tchange} {vdd} {tchange+2n} 0 {tchange+tboost} 0 {tchange+tboost+2n} {vdd})
+vt0 t0x 0 {vdd*(1-trimcode+2*floor(trimcode/2))}
+vt1 t1x 0 {vdd*(1-floor(trimcode/2)+2*floor(trimcode/4))}
+vt2 t2x 0 {vdd*(1-floor(trimcode/4)+2*floor(trimcode/8))}
+vt3 t3x 0 {vdd*(1-floor(trimcode/8))}
+
+* 20 MHz clock
+vclk clkx 0 pulse({vdd} 0 5n 2n 2n 23n 50n)
+
+* detector: 4 mV of input offset and a full-scale chopped step
+vsp sp cmi pwl(0 {offset/2} 0.999u {offset/2} 1.001u {offset/2+step/4} 1.499u {offset/2+step/4} 1.501u {offset/2-step/4} 1.999u {offset/2-step/4} 2.001u {offset/2+step/4}) r=1.001u
+esn sn cmi sp cmi -1
+rsp sp inp 2.5k
+rsn sn inn 2.5k
+
+.control
+save outp outn
+tran 1n 219.8u
+let vout = v(outp)-v(outn)
+
+* offset as the mean over two chop periods, at the end of boost and 10 us later
+meas tran off_boost avg vout from=207.8u to=209.8u
+meas tran off_end avg vout from=217.8u to=219.8u
+let offset_boost_mv = abs(off_boost)*1e3
+let offset_mv = abs(off_end)*1e3
+print offset_boost_mv offset_mv
+.endc
+.end
