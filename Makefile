@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps chain unit signoff test clean
+.PHONY: all deps chain unit signoff test settle clean
 
 all: chain
 
@@ -26,6 +26,10 @@ signoff: deps
 	exit $$status
 
 test: unit signoff
+
+# gain change 00 to 11 with 4 mV of input offset, too long for CI
+settle: deps
+	$(SIGNOFF) sim signoff/readout.toml settle --corner tt
 
 clean:
 	rm -rf build

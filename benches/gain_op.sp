@@ -15,8 +15,8 @@ ibt vdd ibt 10u
 vinp inp vin dc 0 ac 0.5
 vinn inn vin dc 0 ac -0.5
 
-xg vddg 0 inp inn gp gn vin hig hibg srvp srvn ibg gain_cell
-xt vddt 0 gp gn tp tn vcmt hit hibt b0 b1 b2 b3 ibt trim_cell
+xg vddg 0 inp inn gp gn gp gn vin hig hibg srvp srvn ibg gain_cell
+xt vddt 0 gp gn tp tn tp tn vcmt hit hibt b0 b1 b2 b3 ibt trim_cell
 cload_p tp 0 60f
 cload_n tn 0 60f
 
@@ -41,24 +41,49 @@ let vsup = v(vdd)
 set vs = "$&vsup"
 set headroom_s = "10"
 set ron_s = "0"
+set widest = "none"
 
 * 20 dB in both cells, trim code 8
 let ron = $ron_s
-let r = 1 / @m.xg.xst1p.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xst1pn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xst1pp.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xst1p"
 end
-let r = 1 / @m.xg.xst1n.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xst1nn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xst1np.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xst1n"
 end
-let r = 1 / @m.xt.xswp08.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xscgpn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xscgpp.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xscgp"
 end
-let r = 1 / @m.xt.xswn08.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xscgnn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xscgnp.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xscgn"
+end
+let r = 1 / (@m.xt.xswp08n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp08p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp08"
+end
+let r = 1 / (@m.xt.xswn08n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn08p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn08"
+end
+let r = 1 / (@m.xt.xscgpn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xscgpp.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xscgp"
+end
+let r = 1 / (@m.xt.xscgnn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xscgnp.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xscgn"
 end
 set ron_s = "$&ron"
 let headroom = $headroom_s
@@ -310,22 +335,274 @@ set bw_g20_mhz = "$&bw_g20_mhz"
 set bw_t20_mhz = "$&bw_t20_mhz"
 
 * trim code 0
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
 alter vb3 dc = 0
 op
 let ron = $ron_s
-let r = 1 / @m.xt.xswp00.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xt.xswp00n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp00p.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xt.xswp00"
 end
-let r = 1 / @m.xt.xswn00.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xt.xswn00n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn00p.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xt.xswn00"
 end
 set ron_s = "$&ron"
 ac lin 2 10k 20k
 let tr = abs((v(tp) - v(tn)) / (v(gp) - v(gn)))
 let gain_t20_code0 = mean(tr)
 set gain_t20_code0 = "$&gain_t20_code0"
+
+* trim code 1
+alter vb0 dc = $vs
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp01n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp01p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp01"
+end
+let r = 1 / (@m.xt.xswn01n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn01p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn01"
+end
+set ron_s = "$&ron"
+
+* trim code 2
+alter vb0 dc = 0
+alter vb1 dc = $vs
+alter vb2 dc = 0
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp02n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp02p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp02"
+end
+let r = 1 / (@m.xt.xswn02n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn02p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn02"
+end
+set ron_s = "$&ron"
+
+* trim code 3
+alter vb0 dc = $vs
+alter vb1 dc = $vs
+alter vb2 dc = 0
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp03n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp03p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp03"
+end
+let r = 1 / (@m.xt.xswn03n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn03p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn03"
+end
+set ron_s = "$&ron"
+
+* trim code 4
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = $vs
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp04n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp04p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp04"
+end
+let r = 1 / (@m.xt.xswn04n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn04p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn04"
+end
+set ron_s = "$&ron"
+
+* trim code 5
+alter vb0 dc = $vs
+alter vb1 dc = 0
+alter vb2 dc = $vs
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp05n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp05p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp05"
+end
+let r = 1 / (@m.xt.xswn05n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn05p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn05"
+end
+set ron_s = "$&ron"
+
+* trim code 6
+alter vb0 dc = 0
+alter vb1 dc = $vs
+alter vb2 dc = $vs
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp06n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp06p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp06"
+end
+let r = 1 / (@m.xt.xswn06n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn06p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn06"
+end
+set ron_s = "$&ron"
+
+* trim code 7
+alter vb0 dc = $vs
+alter vb1 dc = $vs
+alter vb2 dc = $vs
+alter vb3 dc = 0
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp07n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp07p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp07"
+end
+let r = 1 / (@m.xt.xswn07n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn07p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn07"
+end
+set ron_s = "$&ron"
+
+* trim code 9
+alter vb0 dc = $vs
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = $vs
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp09n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp09p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp09"
+end
+let r = 1 / (@m.xt.xswn09n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn09p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn09"
+end
+set ron_s = "$&ron"
+
+* trim code 10
+alter vb0 dc = 0
+alter vb1 dc = $vs
+alter vb2 dc = 0
+alter vb3 dc = $vs
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp10n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp10p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp10"
+end
+let r = 1 / (@m.xt.xswn10n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn10p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn10"
+end
+set ron_s = "$&ron"
+
+* trim code 11
+alter vb0 dc = $vs
+alter vb1 dc = $vs
+alter vb2 dc = 0
+alter vb3 dc = $vs
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp11n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp11p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp11"
+end
+let r = 1 / (@m.xt.xswn11n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn11p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn11"
+end
+set ron_s = "$&ron"
+
+* trim code 12
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = $vs
+alter vb3 dc = $vs
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp12n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp12p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp12"
+end
+let r = 1 / (@m.xt.xswn12n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn12p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn12"
+end
+set ron_s = "$&ron"
+
+* trim code 13
+alter vb0 dc = $vs
+alter vb1 dc = 0
+alter vb2 dc = $vs
+alter vb3 dc = $vs
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp13n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp13p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp13"
+end
+let r = 1 / (@m.xt.xswn13n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn13p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn13"
+end
+set ron_s = "$&ron"
+
+* trim code 14
+alter vb0 dc = 0
+alter vb1 dc = $vs
+alter vb2 dc = $vs
+alter vb3 dc = $vs
+op
+let ron = $ron_s
+let r = 1 / (@m.xt.xswp14n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp14p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswp14"
+end
+let r = 1 / (@m.xt.xswn14n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn14p.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xswn14"
+end
+set ron_s = "$&ron"
 
 * trim code 15
 alter vb0 dc = $vs
@@ -334,13 +611,15 @@ alter vb2 dc = $vs
 alter vb3 dc = $vs
 op
 let ron = $ron_s
-let r = 1 / @m.xt.xswp15.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xt.xswp15n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswp15p.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xt.xswp15"
 end
-let r = 1 / @m.xt.xswn15.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xt.xswn15n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xswn15p.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xt.xswn15"
 end
 set ron_s = "$&ron"
 ac lin 2 10k 20k
@@ -355,21 +634,45 @@ alter vhit dc = 0
 alter vhibt dc = $vs
 op
 let ron = $ron_s
-let r = 1 / @m.xg.xst2p.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xst2pn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xst2pp.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xst2p"
 end
-let r = 1 / @m.xg.xst2n.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xst2nn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xst2np.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xst2n"
 end
-let r = 1 / @m.xt.xsup.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xscfpn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xscfpp.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xscfp"
 end
-let r = 1 / @m.xt.xsun.msky130_fd_pr__nfet_01v8_lvt[gds]
+let r = 1 / (@m.xg.xscfnn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xg.xscfnp.msky130_fd_pr__pfet_01v8_lvt[gds])
 if r > ron
   let ron = r
+  set widest = "xg.xscfn"
+end
+let r = 1 / (@m.xt.xsupn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xsupp.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xsup"
+end
+let r = 1 / (@m.xt.xsunn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xsunp.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xsun"
+end
+let r = 1 / (@m.xt.xscfpn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xscfpp.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xscfp"
+end
+let r = 1 / (@m.xt.xscfnn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xt.xscfnp.msky130_fd_pr__pfet_01v8_lvt[gds])
+if r > ron
+  let ron = r
+  set widest = "xt.xscfn"
 end
 set ron_s = "$&ron"
 let headroom = $headroom_s
@@ -622,5 +925,6 @@ echo "idd_trim_ua = $idd_trim_ua"
 echo "bw_g20_mhz = $bw_g20_mhz"
 echo "bw_t20_mhz = $bw_t20_mhz"
 echo "smallest headroom in $weakest"
+echo "largest switch resistance in $widest"
 .endc
 .end

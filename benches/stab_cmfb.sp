@@ -1,36 +1,47 @@
 gain cells common-mode loop margins
-* Each common-mode loop closes inside ota_fd. The error amplifier compares
-* the sensed output average with its vcm pin, so a signal on that pin enters
-* the loop exactly as a series source at the sense node would, and the loop
-* gain follows from the closed-loop response H as T = H / (1 - H).
+* Each cell has its OTA outputs and its feedback-string ends on separate pins.
+* A probe pair between them breaks the differential and the common-mode loop
+* together. Driving the two probes in common gives the common-mode loop alone.
 
 .include cells/trim_cell.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
-bvin vin 0 v = v(vdd) / 2
-bvref vref 0 v = v(vdd) / 2
-vcmg vcmg vref dc 0 ac 0
-vcmt vcmt 0 dc 1.05 ac 0
+bvcm vcm 0 v = v(vdd) / 2
+vcmt vcmt 0 1.05
+vss vss 0 0
 ibg vdd ibg 10u
 ibt vdd ibt 10u
-vss vss 0 0
 
-* gain cell from a quiet input, trim cell as its load
-xg vdd 0 vin vin gp gn vcmg hig hibg srvp srvn ibg gain_cell
-xt vdd 0 gp gn tp tn vcmt hit hibt vss vss vss vdd ibt trim_cell
+* gain cell driven from vcm, trim cell as its load at code 8
+xg vdd 0 vcm vcm gp gn gfp gfn vcm hig hibg srvp srvn ibg gain_cell
+xt vdd 0 gp gn tp tn tfp tfn vcmt hit hibt vss vss vss vdd ibt trim_cell
+
+* follower gate load
 cload_p tp 0 60f
 cload_n tn 0 60f
 
 * servo output impedance
-rsrvp srvp vin 10meg
-rsrvn srvn vin 10meg
+rsrvp srvp vcm 10meg
+rsrvn srvn vcm 10meg
 
 * gain controls
 vhig hig 0 {vdd}
 vhibg hibg 0 0
 vhit hit 0 {vdd}
 vhibt hibt 0 0
+
+* gain cell probe pair
+vpgp gp gfp dc 0 ac 0
+vpgn gn gfn dc 0 ac 0
+ipgp 0 gfp dc 0 ac 0
+ipgn 0 gfn dc 0 ac 0
+
+* trim cell probe pair
+vptp tp tfp dc 0 ac 0
+vptn tn tfn dc 0 ac 0
+iptp 0 tfp dc 0 ac 0
+iptn 0 tfn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -43,11 +54,20 @@ alter vhig dc = $vs
 alter vhibg dc = 0
 alter vhit dc = $vs
 alter vhibt dc = 0
-alter vcmg ac = 1
+alter vpgp ac = 1
+alter vpgn ac = 1
 ac dec 40 10k 3g
-alter vcmg ac = 0
-let h = v(xg.xota.cms) / v(vcmg)
-let tl = h / (1 - h)
+let tv = -(v(gp) + v(gn)) / (v(gfp) + v(gfn))
+alter vpgp ac = 0
+alter vpgn ac = 0
+alter ipgp ac = 1
+alter ipgn ac = 1
+ac dec 40 10k 3g
+let ihalf = (i(vpgp) + i(vpgn)) / 2
+let ti = -ihalf / (1 + ihalf)
+let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+alter ipgp ac = 0
+alter ipgn ac = 0
 let mag = abs(tl)
 let phase = 180 / pi * cph(tl)
 let pm = 0
@@ -70,11 +90,20 @@ alter vhig dc = 0
 alter vhibg dc = $vs
 alter vhit dc = $vs
 alter vhibt dc = 0
-alter vcmg ac = 1
+alter vpgp ac = 1
+alter vpgn ac = 1
 ac dec 40 10k 3g
-alter vcmg ac = 0
-let h = v(xg.xota.cms) / v(vcmg)
-let tl = h / (1 - h)
+let tv = -(v(gp) + v(gn)) / (v(gfp) + v(gfn))
+alter vpgp ac = 0
+alter vpgn ac = 0
+alter ipgp ac = 1
+alter ipgn ac = 1
+ac dec 40 10k 3g
+let ihalf = (i(vpgp) + i(vpgn)) / 2
+let ti = -ihalf / (1 + ihalf)
+let tl = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+alter ipgp ac = 0
+alter ipgn ac = 0
 let mag = abs(tl)
 let phase = 180 / pi * cph(tl)
 let pm = 0
@@ -97,11 +126,20 @@ alter vhig dc = $vs
 alter vhibg dc = 0
 alter vhit dc = $vs
 alter vhibt dc = 0
-alter vcmt ac = 1
+alter vptp ac = 1
+alter vptn ac = 1
 ac dec 40 10k 3g
-alter vcmt ac = 0
-let h = v(xt.xota.cms) / v(vcmt)
-let tl = h / (1 - h)
+let tv = -(v(tp) + v(tn)) / (v(tfp) + v(tfn))
+alter vptp ac = 0
+alter vptn ac = 0
+alter iptp ac = 1
+alter iptn ac = 1
+ac dec 40 10k 3g
+let ihalf = (i(vptp) + i(vptn)) / 2
+let ti = -ihalf / (1 + ihalf)
+let tl = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
+alter iptp ac = 0
+alter iptn ac = 0
 let mag = abs(tl)
 let phase = 180 / pi * cph(tl)
 let pm = 0
@@ -124,11 +162,20 @@ alter vhig dc = $vs
 alter vhibg dc = 0
 alter vhit dc = 0
 alter vhibt dc = $vs
-alter vcmt ac = 1
+alter vptp ac = 1
+alter vptn ac = 1
 ac dec 40 10k 3g
-alter vcmt ac = 0
-let h = v(xt.xota.cms) / v(vcmt)
-let tl = h / (1 - h)
+let tv = -(v(tp) + v(tn)) / (v(tfp) + v(tfn))
+alter vptp ac = 0
+alter vptn ac = 0
+alter iptp ac = 1
+alter iptn ac = 1
+ac dec 40 10k 3g
+let ihalf = (i(vptp) + i(vptn)) / 2
+let ti = -ihalf / (1 + ihalf)
+let tl = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
+alter iptp ac = 0
+alter iptn ac = 0
 let mag = abs(tl)
 let phase = 180 / pi * cph(tl)
 let pm = 0

@@ -16,8 +16,8 @@ bibt vdd ibt i = 10u * min(1, v(vdd) / 1.2)
 bhib hib 0 v = v(vdd)
 vlow low 0 0
 
-xg vdd 0 vcm vcm gp gn vcm low hib srvp srvn ibg gain_cell
-xt vdd 0 gp gn tp tn vcmt low hib low low low hib ibt trim_cell
+xg vdd 0 vcm vcm gp gn gp gn vcm low hib srvp srvn ibg gain_cell
+xt vdd 0 gp gn tp tn tp tn vcmt low hib low low low hib ibt trim_cell
 cload_p tp 0 60f
 cload_n tn 0 60f
 

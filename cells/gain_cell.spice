@@ -1,7 +1,7 @@
 * inverting gain cell, 0 or 20 dB
-.subckt gain_cell vdd vss inp inn outp outn vcm hi hib srvp srvn ibn
+.subckt gain_cell vdd vss inp inn outp outn fbp fbn vcm hi hib srvp srvn ibn
 
-xota vdd vss ap an outp outn vcm ibn ota_fd
+xota vdd vss ap an outp outn fbp fbn vcm ibn ota_fd
 
 * p string, 2u + 9u + 11u
 * u = 5 kOhm at w = 2 um, unit sigma about 0.3%
@@ -26,24 +26,30 @@ xrp18 sp17 sp18 vss sky130_fd_pr__res_high_po w=2 l=29.53
 xrp19 sp18 sp19 vss sky130_fd_pr__res_high_po w=2 l=29.53
 xrp20 sp19 sp20 vss sky130_fd_pr__res_high_po w=2 l=29.53
 xrp21 sp20 sp21 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrp22 sp21 outn vss sky130_fd_pr__res_high_po w=2 l=29.53
+xrp22 sp21 fbn vss sky130_fd_pr__res_high_po w=2 l=29.53
 
 * p tap switches, no current flows
-* 8 um: R_on about 600 Ohm at tt
-xst1p ap hi t1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xst2p ap hib t2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* transmission gates, 16 + 32 um: R_on under 0.75 kOhm from 0.7 to 0.9 V at 1.6 V, slow, -20 C
+xst1pn ap hi t1p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xst1pp ap hib t1p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xst2pn ap hib t2p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xst2pp ap hi t2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * p feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
-xscfp ap hib cfp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 0.3 pF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfp cfp outn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xscgp ap hi cgp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 40 fF: bypasses the distributed capacitance of the 100 kOhm feedback string
-xcgp cgp outn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xscfpn ap hib cfp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xscfpp ap hi cfp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 295 fF: R_f C_f = R_in C_sum at the 0 dB tap
+xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xscgpn ap hi cgp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xscgpp ap hib cgp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 40 fF: bypasses the summing node and the distributed capacitance of the string
+xcgp cgp fbn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * p servo current into the selected tap
-xsv1p t1p hi srvp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsv2p t2p hib srvp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv1pn t1p hi srvp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv1pp t1p hib srvp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsv2pn t2p hib srvp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv2pp t2p hi srvp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * n string, 2u + 9u + 11u
 * u = 5 kOhm at w = 2 um, unit sigma about 0.3%
@@ -68,24 +74,30 @@ xrn18 sn17 sn18 vss sky130_fd_pr__res_high_po w=2 l=29.53
 xrn19 sn18 sn19 vss sky130_fd_pr__res_high_po w=2 l=29.53
 xrn20 sn19 sn20 vss sky130_fd_pr__res_high_po w=2 l=29.53
 xrn21 sn20 sn21 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrn22 sn21 outp vss sky130_fd_pr__res_high_po w=2 l=29.53
+xrn22 sn21 fbp vss sky130_fd_pr__res_high_po w=2 l=29.53
 
 * n tap switches, no current flows
-* 8 um: R_on about 600 Ohm at tt
-xst1n an hi t1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xst2n an hib t2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* transmission gates, 16 + 32 um: R_on under 0.75 kOhm from 0.7 to 0.9 V at 1.6 V, slow, -20 C
+xst1nn an hi t1n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xst1np an hib t1n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xst2nn an hib t2n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xst2np an hi t2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * n feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
-xscfn an hib cfn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 0.3 pF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfn cfn outp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xscgn an hi cgn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 40 fF: bypasses the distributed capacitance of the 100 kOhm feedback string
-xcgn cgn outp sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xscfnn an hib cfn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xscfnp an hi cfn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 295 fF: R_f C_f = R_in C_sum at the 0 dB tap
+xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xscgnn an hi cgn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xscgnp an hib cgn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 40 fF: bypasses the summing node and the distributed capacitance of the string
+xcgn cgn fbp sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * n servo current into the selected tap
-xsv1n t1n hi srvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsv2n t2n hib srvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv1nn t1n hi srvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv1np t1n hib srvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsv2nn t2n hib srvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv2np t2n hi srvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wire loads
 cwire_ap ap vss 10f
