@@ -76,8 +76,14 @@ xm2p intp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=
 xm2n intn cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator, 20 pF a side
-xcip intp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* The series resistor puts a zero on the averager's pole (R_z C_int = 2 R_arm C_av, same resistor
+* and capacitor types), so the loop stays first order and its high-pass response does not peak.
+xrzp intp izp vss sky130_fd_pr__res_high_po w=0.35 l=498
+xrzp2 izp izp2 vss sky130_fd_pr__res_high_po w=0.35 l=498
+xcip izp2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrzn intn izn vss sky130_fd_pr__res_high_po w=0.35 l=498
+xrzn2 izn izn2 vss sky130_fd_pr__res_high_po w=0.35 l=498
+xcin izn2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 cwire_intp intp vss 50f
 cwire_intn intn vss 50f
 

@@ -112,5 +112,8 @@ shows it, or is listed where its part is not built.
    * - S3
      - Powered up at code 00 from discharged nodes at 1.6 V, slow, -20 C, the differential cells can
        latch with both outputs low.
-     - SEE_STARTUP
-     - startup bench at three corners (row ``startup``).
+     - Every first-stage load current of ota_fd comes from its CMFB, so the loads are off while the
+       outputs are low and the input pair's tail pulls the first stage down, which turns the second
+       stage on.
+     - startup bench, a 10 us supply ramp from discharged nodes at code 00, at three corners (row
+       ``startup``).

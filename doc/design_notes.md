@@ -20,6 +20,16 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **Common-mode margin was 49 deg at tt with C2 = 0.6 pF.** A 150 um2 pair and a 150/1 second stage gave too much input and first-stage capacitance. The pair went to 100 um2, the second stage to 100/0.7, the Miller capacitor to 1.2 pF. A larger C2 (1.25 pF) also fixes the margin, but it cuts the bandwidth to 6.4 MHz, so it was not used.
 
+**Common-mode margin was 45 deg at ff_hot, and no C2 met both it and the bandwidth at ss_cold.** The 30/1.7 mirror's pole (about 70 MHz) sat at the common-mode crossover, and C2 across R2 puts a pole in the differential gain near 24 MHz at ss_cold, where R2 and C2 are both high. The mirror went to 20/1.2, and each inverting input now also has a capacitor Cx equal to C2 from the opposite output. In common mode the two add up across R2, and in differential mode they cancel, so the lead acts on the common-mode loop alone (61 deg at ff_hot, 8.9 MHz at ss_cold).
+
+**Ahuja compensation into the cascode source peaked.** The common-mode margin fell to 15 to 29 deg at ss_cold and ff_hot, because the non-dominant poles peaked against the second stage's large gate load. Miller compensation with a nulling resistor was kept.
+
+**A larger nulling resistor moved the zero down at ss_cold.** With the resistor high and 1/gm6 low, the common-mode loop gain stayed near 0 dB out to about 200 MHz (13 to 35 deg). The resistor stays at 2.2 kOhm.
+
+**The tail had 13 mV of headroom at ss_cold with the input at vdd/2 - 0.1 V.** A shorter pair gained only 22 mV, because the LVT device's reverse short-channel effect raises its threshold at L = 0.5 um. The pair's body is tied to the tail (it needs its own p-well on deep n-well in layout), and the tail is four times wider: 106 mV.
+
+**A sink at L = 0.5 um made the mirror ratio depend on the corner.** Supply current ranged from 544 to 748 uA over corners. The sink keeps its diode's L = 1 um.
+
 ## Gain cells
 
 **Standard-Vt PMOS in the CM error amplifier was in triode.** pfet_01v8's threshold is near 1 V, and it needed 1.57 V of Vsg at 20 uA. Every PMOS in ota_fd is LVT.
@@ -29,6 +39,18 @@ Each entry is a design failure met while the chain was brought up, with its caus
 **The CM loop margin was negative.** The CMFB diode drove 4.6 pF of L = 3 um load gates, a pole near 4 MHz. Loads at L = 1 um and 20 kOhm of degeneration in the error pair give 58 to 65 deg.
 
 **Outputs latched low at power-up at ss_cold.** With 70 uA of fixed load current and only 10 uA from the CMFB, a small pull-down could not lift the outputs, and the CM error reached -749 mV. All load current now comes from the CMFB, so the loads are off while the outputs are low.
+
+**NMOS tap switches were nearly off at ss_cold.** At trim_cell's summing node near 0.83 V an LVT NMOS has about 0.6 V of Vgs with body effect, so R_on reached 48 kOhm, and the C_f switch in series took trim_cell's 0 dB margin to 19.5 deg. Every tap, trim and C_f switch is a transmission gate (643 Ohm at worst at ss_cold), and the trim decoder gives each select line its complement. The larger summing node needs a lead capacitor of about 89 fF, up from 40 fF.
+
+**The common-mode loops could not be probed.** The CMFB sensed the OTA outputs inside ota_fd, so there was no element in the loop for Tian's probe. ota_fd senses pins of its own, which each cell ties to the far ends of its strings, and each cell has separate pins for the OTA outputs and the string ends. A probe pair between them breaks the differential and the common-mode loop together, on the schematic and on a future extracted netlist.
+
+**Loads split into fixed current and CMFB current latched.** With 60 uA fixed and 20 uA from the CMFB, the outputs sat at 0.59 V at trim 0 dB with a starved tail. The load current is set by the CMFB alone.
+
+**Wider loads slowed the CM loop's gate node.** With the loads at w = 160 um for headroom at ff_hot, the CM crossover reached 21 MHz at 32 to 47 deg. The error pair's degeneration went from 20 to 60 kOhm (59 to 79 deg).
+
+**A 1:3.8 sense-diode ratio left 75 mV of static CM error.** The 2 uA offset it makes in the CM amplifier is turned into voltage by the 60 kOhm degeneration. The ratio is back at 1:4 (under 14 mV at every corner).
+
+**A negative-length resistor in the trim string.** Sizing for A_sf = 0.979 left a remainder of 88 Ohm over whole 5 kOhm units. The remainder piece keeps at least 2 kOhm.
 
 **The first loop-gain formula returned -(T + 2).** The double-injection form T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a two-pole loop with a known answer (52.55 deg against 52.56 deg).
 
