@@ -1,15 +1,16 @@
 gain cells operating point, gains, trim span and headroom
 
 .include cells/trim_cell.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vddg vdd vddg 0
 vddt vdd vddt 0
-bvin vin 0 v = v(vdd) / 2
-vcmt vcmt 0 1.05
-ibg vdd ibg 10u
-ibt vdd ibt 10u
+* bias cell, and the output stage as trim_cell's load and vcmt source
+iref vdd ibias 10u
+xbias vdd 0 ibias vin ib1 ib2 ibg ibt ib5 ib6 bias
+vclkx clkx 0 0
+xdclk clkx 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xout vdd 0 tp tn outp outn sfp sfn vcmt clk ib6 output_stage
 
 * differential input of 1 V at AC
 vinp inp vin dc 0 ac 0.5
@@ -17,8 +18,6 @@ vinn inn vin dc 0 ac -0.5
 
 xg vddg 0 inp inn gp gn gp gn vin hig hibg srvp srvn ibg gain_cell
 xt vddt 0 gp gn tp tn tp tn vcmt hit hibt b0 b1 b2 b3 ibt trim_cell
-cload_p tp 0 60f
-cload_n tn 0 60f
 
 * servo output impedance
 rsrvp srvp vin 10meg

@@ -4,22 +4,20 @@ gain cells differential loop margins
 * together. Driving the two probes in opposition gives the differential loop alone.
 
 .include cells/trim_cell.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
-bvcm vcm 0 v = v(vdd) / 2
-vcmt vcmt 0 1.05
 vss vss 0 0
-ibg vdd ibg 10u
-ibt vdd ibt 10u
+
+* bias cell, and the output stage as trim_cell's load and vcmt source
+iref vdd ibias 10u
+xbias vdd 0 ibias vcm ib1 ib2 ibg ibt ib5 ib6 bias
+vclkx clkx 0 0
+xdclk clkx 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xout vdd 0 tp tn outp outn sfp sfn vcmt clk ib6 output_stage
 
 * gain cell driven from vcm, trim cell as its load at code 8
 xg vdd 0 vcm vcm gp gn gfp gfn vcm hig hibg srvp srvn ibg gain_cell
 xt vdd 0 gp gn tp tn tfp tfn vcmt hit hibt vss vss vss vdd ibt trim_cell
-
-* follower gate load
-cload_p tp 0 60f
-cload_n tn 0 60f
 
 * servo output impedance
 rsrvp srvp vcm 10meg

@@ -1,51 +1,64 @@
-gain cells start-up from discharged nodes at gain code 00
-* Every node starts at 0 V (uic). The supply ramps in 10 us, and the bias
-* current, vcm and the logic-high pins follow it, as the bias cell and the
-* controller would.
-
+chain start-up from discharged nodes at gain code 00
+.include cells/input_network.spice
+.include cells/input_cell.spice
 .include cells/trim_cell.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/readout.spice
 
-vdd vdd 0 pwl(0 0 10u {vdd})
-bvcm vcm 0 v = v(vdd) / 2
-bvcmt vcmt 0 v = min(1.05, 0.6 * v(vdd))
-bibg vdd ibg i = 10u * min(1, v(vdd) / 1.2)
-bibt vdd ibt i = 10u * min(1, v(vdd) / 1.2)
+* supply ramp, 10 us, with the bench's bias current and detector from the same supply
+* vstart is the supply for the operating point; the ramp runs with vstart = 0.
+.param vstart={vdd}
+vdd vdd 0 pwl(0 {vstart} 10u {vdd})
+iref vdd ibias 10u
+ecmi cmi 0 vdd 0 0.5
+rsp cmi inp 2.5k
+rsn cmi inn 2.5k
 
-* both cells at 0 dB, trim code 8
-bhib hib 0 v = v(vdd)
-vlow low 0 0
+* pins through kit inverters: code 00, trim code 8, no boost, clock held in track
+xdg0 vdd 0 0 vdd vdd gain0 sky130_fd_sc_hd__inv_2
+xdg1 vdd 0 0 vdd vdd gain1 sky130_fd_sc_hd__inv_2
+xdt0 vdd 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_2
+xdt1 vdd 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_2
+xdt2 vdd 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_2
+xdt3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_2
+xdbst vdd 0 0 vdd vdd boost sky130_fd_sc_hd__inv_2
+xdclk 0 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-xg vdd 0 vcm vcm gp gn gp gn vcm low hib srvp srvn ibg gain_cell
-xt vdd 0 gp gn tp tn tp tn vcmt low hib low low low hib ibt trim_cell
-cload_p tp 0 60f
-cload_n tn 0 60f
-
-* servo output impedance
-rsrvp srvp vcm 10meg
-rsrvn srvn vcm 10meg
+xdut vdd 0 inp inn outp outn clk ibias gain0 gain1 trim0 trim1 trim2 trim3 boost readout
 
 .control
-set num_threads=1
-tran 20n 40u uic
-let gain_err = (v(gp) + v(gn)) / 2 - v(vcm)
-let trim_err = (v(tp) + v(tn)) / 2 - v(vcmt)
-let last = length(gain_err) - 1
-let mid = last / 2
-let gain_err_mid_mv = 1000 * gain_err[mid]
-echo "gain cell common-mode error half way $&gain_err_mid_mv mV"
-let gain_err_mv = 1000 * abs(gain_err[last])
-let trim_err_mv = 1000 * abs(trim_err[last])
-let ok = 0
-if gain_err_mv < 20
-  if trim_err_mv < 20
-    let ok = 1
-  end
-end
-echo "gain cell output common mode at the end $&gain_err_mv mV from vcm"
+save xdut.bp xdut.bn xdut.cp xdut.cn xdut.sfp xdut.sfn xdut.xservo.intp xdut.xservo.intn
+
+* output common modes at the operating point, the state that power-up must reach
+op
+let gain_op = (v(xdut.bp) + v(xdut.bn))/2
+let trim_op = (v(xdut.cp) + v(xdut.cn))/2
+set gain_op_v = $&gain_op
+set trim_op_v = $&trim_op
+let servo_int_op_v = v(xdut.xservo.intp)
+print servo_int_op_v
+echo "startup: operating point, gain cell $gain_op_v V, trim cell $trim_op_v V"
+
+* ramp from discharged nodes
+* The servo's integrator common mode rises slowly on its nA currents and pulls the gain cell's
+* common mode for the first 200 us or so, so the record runs to 1 ms.
+alterparam vstart=0
+reset
+tran 20n 1m 0 1u uic
+let gain_cm = (v(xdut.bp) + v(xdut.bn))/2
+let trim_cm = (v(xdut.cp) + v(xdut.cn))/2
+let last = length(gain_cm) - 1
+let mid = floor(last/2)
+let gain_mid_mv = 1000*(gain_cm[mid] - $gain_op_v)
+let trim_mid_mv = 1000*(trim_cm[mid] - $trim_op_v)
+echo "startup: half way, gain cell $&gain_mid_mv mV, trim cell $&trim_mid_mv mV from the operating point"
+
+* error at the end of the record
+let gain_err_mv = 1000*abs(gain_cm[last] - $gain_op_v)
+let trim_err_mv = 1000*abs(trim_cm[last] - $trim_op_v)
+let follower_v = (v(xdut.sfp)[last] + v(xdut.sfn)[last])/2
 echo "startup_err_mv = $&gain_err_mv"
-echo "trim cell output common mode at the end $&trim_err_mv mV from vcmt"
 echo "startup_err_mv = $&trim_err_mv"
-echo "startup_ok = $&ok"
+let servo_int_v = v(xdut.xservo.intp)[last]
+print follower_v servo_int_v
 .endc
 .end

@@ -115,5 +115,7 @@ shows it, or is listed where its part is not built.
      - Every first-stage load current of ota_fd comes from its CMFB, so the loads are off while the
        outputs are low and the input pair's tail pulls the first stage down, which turns the second
        stage on.
-     - startup bench, a 10 us supply ramp from discharged nodes at code 00, at three corners (row
-       ``startup``).
+     - startup bench: the whole chain powered by a 10 us ramp from discharged nodes at code 00, its
+       cells' output common modes compared after 1 ms with the operating point, at three corners (row
+       ``startup``). The same bench shows that the servo's integrator common mode is still rising
+       after 1 ms, which is listed as open.

@@ -8,6 +8,8 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **Chain gain read as 2013.** Cause: the bench's detector drove each side with half the step, which is a differential step of twice the 0.4 mV that the gain is referred to. Fix: each side carries a quarter of the step.
 
+**Start-up looked like a 60 mV latch at ss_cold.** The first whole-chain start-up bench compared each cell's output common mode with its reference 30 us after the ramp, and gain_cell sat 60 mV low at ss_cold. It was not a second state of the cell: the servo's integrator starts discharged, and until its common mode rises on nA currents, gm2 pushes common-mode current into the taps. gain_cell reaches its operating point within about 200 us, and the bench now compares every cell with the operating point after 1 ms. The integrator itself is still short of its operating point then, which is listed as open.
+
 **Follower gain is 0.979, not 0.95.** The follower with its body tied to its source loses only its output conductance, so A_sf is 0.979 at tt, ss_cold and ff_hot (out_op bench). trim_cell's ratios are sized for 1/0.979.
 
 ## Input cell
@@ -55,6 +57,8 @@ Each entry is a design failure met while the chain was brought up, with its caus
 **The first loop-gain formula returned -(T + 2).** The double-injection form T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a two-pole loop with a known answer (52.55 deg against 52.56 deg).
 
 ## Offset servo
+
+**The high-pass response peaked by 1.1 dB.** With the averager's pole at 8.6 kHz and the loop crossing near 1.5 kHz, the closed loop is second order, and the ac bench showed 1.08 to 1.14 dB of peaking near 5 kHz at every corner. A resistor in series with each C_int puts a zero on the averager's pole. It is drawn from the averager's own resistor type and the same MIM, so R_z C_int tracks 2 R_arm C_av over corners. The peaking fell to under 0.001 dB, and f_hp is 1.35 to 1.81 kHz.
 
 **The kit's model stopped on one PMOS geometry.** pfet_01v8 at w = 4, nf = 2, l = 2 fails parameter checking (negative Vsat in that bin). Every PMOS mirror of the servo uses one unit device (w = 2, l = 2).
 
