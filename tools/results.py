@@ -4,6 +4,7 @@ import datetime
 import json
 import os
 import re
+import subprocess
 import sys
 
 RUN = "build/signoff/readout"
@@ -28,10 +29,13 @@ def main():
     if not table.startswith("| Row |"):
         sys.exit("results: %s is not a results table" % table_path)
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(report_path)).strftime("%Y-%m-%d %H:%M")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=False).stdout.strip() or "an uncommitted tree"
     text = "\n".join([
         BEGIN,
-        "From `signoff run signoff/readout.toml` of %s (verdict %s). Every row is on the schematic "
-        "until gain_cell is drawn; rows printed as missed are on signoff/pending." % (stamp, verdict),
+        "From `signoff run signoff/readout.toml` of %s on commit %s (verdict %s). Every row is on "
+        "the schematic until gain_cell is drawn, and rows printed as missed are on signoff/pending."
+        % (stamp, commit, verdict),
         "",
         table,
         END,

@@ -58,7 +58,7 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 ## Offset servo
 
-**The high-pass response peaked by 1.1 dB.** With the averager's pole at 8.6 kHz and the loop crossing near 1.5 kHz, the closed loop is second order, and the ac bench showed 1.08 to 1.14 dB of peaking near 5 kHz at every corner. A resistor in series with each C_int puts a zero on the averager's pole. It is drawn from the averager's own resistor type and the same MIM, so R_z C_int tracks 2 R_arm C_av over corners. The peaking fell to under 0.001 dB, and f_hp is 1.35 to 1.81 kHz.
+**The high-pass response peaked by 1.1 dB.** With the averager's pole at 8.6 kHz and the loop crossing near 1.5 kHz, the closed loop is second order, and the ac bench showed 1.08 to 1.14 dB of peaking near 5 kHz at every corner. A resistor in series with each C_int puts a zero on the averager's pole. It is drawn from the averager's own resistor type and the same MIM, so R_z C_int tracks 2 R_arm C_av over corners. The peaking fell to under 0.001 dB, and f_hp is 1.35 to 1.81 kHz. With R_z in place the midband response shows a bump of about +1.2% near 100 kHz (971 at 10 kHz, 982 at 100 kHz, 972 at 1 MHz, against 969 with the servo cut off, at tt). The servo's loop gain there is only about 0.015, but with more lag than the integrator alone gives. Cross-coupled neutralising capacitors on gm1 did not remove it, so gm1's gate-drain feedthrough is not its cause, and the cause is not settled. It is far inside the peaking row and the trim takes it out of the gain.
 
 **The kit's model stopped on one PMOS geometry.** pfet_01v8 at w = 4, nf = 2, l = 2 fails parameter checking (negative Vsat in that bin). Every PMOS mirror of the servo uses one unit device (w = 2, l = 2).
 
