@@ -107,8 +107,13 @@ shows it, or is listed where its part is not built.
    * - S2
      - After a gain change from 00 to 11 with a 4 mV input offset, C_int must move about 190 mV, and at
        boost's current limit it moves 27 mV in 205 us.
-     - SEE_SERVO
-     - SEE_SETTLE
+     - In boost mode the servo adds a slew aid: a second pair on the averaged output passes up to 70 nA
+       a side into C_int beyond about 40 mV of averaged offset, and adds no gm near balance. C_int
+       moves 200 mV in 49 us at tt and 76 us at ss_cold.
+     - settle bench (``make settle``): gain 00 to 11 with 4 mV of input offset and a full-scale
+       chopped step, 4096-cycle boost. Recorded at tt on commit a64de08, whose cells are the present ones: 3.7 mV of output offset at
+       the end of boost, 3.8 mV 10 us later, against 20 mV. It runs for about 70 minutes, so its row
+       comes with the control logic and the model, and it is listed as open.
    * - S3
      - Powered up at code 00 from discharged nodes at 1.6 V, slow, -20 C, the differential cells can
        latch with both outputs low.
