@@ -6,10 +6,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from readout import measure  # noqa: E402
-
-# first rising clock edge of the second chop period
-FIRST_EDGE = 2.005e-6
-STEP = 0.4e-3
+from readout.trim_bench import FIRST_EDGE, STEP  # noqa: E402
 
 
 def main():
