@@ -109,7 +109,7 @@ shows it, or is listed where its part is not built.
        boost's current limit it moves 27 mV in 205 us.
      - In boost mode the servo adds a slew aid: a second pair on the averaged output passes up to 70 nA
        a side into C_int beyond about 40 mV of averaged offset, and adds no gm near balance. C_int
-       moves 200 mV in 49 us at tt and 76 us at ss_cold.
+       moves 200 mV in 49 us at tt and 76 us at ss_cold (servo_block bench).
      - settle bench (``make settle``): gain 00 to 11 with 4 mV of input offset and a full-scale
        chopped step, 4096-cycle boost. Recorded at tt on commit a64de08, whose cells are the present ones: 3.7 mV of output offset at
        the end of boost, 3.8 mV 10 us later, against 20 mV. It runs for about 70 minutes, so its row

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while the chain was brought up, with its cause and fix.
+Each entry is a design failure met while the chain was brought up, with its cause and fix. Each figure in an entry comes from a `signoff sim` run, at the corner it names, of the bench of that block (stab_input and input_op for the input cell, stab_gain, stab_cmfb, gain_op and startup for the gain cells, servo_block and servo_signal for the servo, out_op for the output stage, chain and ac for the whole chain), on the tree of that step. The figures of the present design are in the README's results table.
 
 ## Chain
 
