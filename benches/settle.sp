@@ -10,10 +10,7 @@ offset after a gain change from 00 to 11 under boost
 vg0 g0x 0 pwl(0 {vdd} {tchange} {vdd} {tchange+2n} 0)
 vg1 g1x 0 pwl(0 {vdd} {tchange} {vdd} {tchange+2n} 0)
 vbst bstx 0 pwl(0 {vdd} {tchange} {vdd} {tchange+2n} 0 {tchange+tboost} 0 {tchange+tboost+2n} {vdd})
-vt0 t0x 0 {vdd*(1-trimcode+2*floor(trimcode/2))}
-vt1 t1x 0 {vdd*(1-floor(trimcode/2)+2*floor(trimcode/4))}
-vt2 t2x 0 {vdd*(1-floor(trimcode/4)+2*floor(trimcode/8))}
-vt3 t3x 0 {vdd*(1-floor(trimcode/8))}
+.include benches/trim_pins.spice
 
 * 20 MHz clock
 vclk clkx 0 pulse({vdd} 0 5n 2n 2n 23n 50n)
@@ -30,6 +27,7 @@ tran 1n 219.8u
 let vout = v(outp)-v(outn)
 
 * offset as the mean over two chop periods, at the end of boost and 10 us later
+* The windows are written out for tchange + tboost = 209.8 us.
 meas tran off_boost avg vout from=207.8u to=209.8u
 meas tran off_end avg vout from=217.8u to=219.8u
 let offset_boost_mv = abs(off_boost)*1e3

@@ -1,4 +1,4 @@
-* inverting gain cell, 0 or 20 dB
+* gain cell, 0 or 20 dB
 .subckt gain_cell vdd vss inp inn outp outn fbp fbn vcm hi hib srvp srvn ibn
 
 xota vdd vss ap an outp outn fbp fbn vcm ibn ota_fd

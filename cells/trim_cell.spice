@@ -1,4 +1,4 @@
-* inverting trim cell, 0 or 20 dB over the follower gain
+* trim cell, 0 or 20 dB over the follower gain
 .subckt trim_cell vdd vss inp inn outp outn fbp fbn vcmt hi hib t0 t1 t2 t3 ibn
 
 xota vdd vss ap an outp outn fbp fbn vcmt ibn ota_fd

@@ -108,6 +108,6 @@ Both `make` and `make test` install the Python packages they use. `bash .ci/run`
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements and the trim search, and the planted faults |
 | doc/ | the design review table and the design notes |
-| tools/ | the generator of the results table |
+| tools/ | the generators of the results table and of the gain_op bench |
 
 Two benches carry no row, so `signoff run` leaves them out: servo_block prints the servo's design figures (tails, gm1 and the predicted high-pass corner at each code, gm2, range and boost slew), and settle is the long gain-change transient behind `make settle`.
