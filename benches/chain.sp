@@ -17,7 +17,7 @@ rsn sn inn 2.5k
 
 .control
 save outp outn
-tran 0.25n 5.05u
+tran 1n 5.05u
 let vout = v(outp)-v(outn)
 wrdata chain.txt vout
 .endc

@@ -1,4 +1,4 @@
-"""Settled step gain of the chain bench's held samples."""
+"""Settled step gain and plateau flatness of the chain bench's held samples."""
 
 import os
 import sys
@@ -18,6 +18,7 @@ def main():
     print("chain: high %.5f V, low %.5f V over %d samples" % (high.mean(), low.mean(), samples.size))
     gain = measure.step_gain(high, low, STEP)
     print("gain = %.3f" % gain)
+    print("plateau_spread_pct = %.4f" % measure.plateau_spread(high, low))
 
 
 if __name__ == "__main__":

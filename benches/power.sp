@@ -15,7 +15,7 @@ rsn sn inn 2.5k
 
 .control
 save vdd#branch vdd
-tran 0.25n 3u
+tran 1n 3u
 meas tran iavg avg vdd#branch from=1u to=3u
 meas tran vavg avg v(vdd) from=1u to=3u
 let power_mw = -iavg*vavg*1e3

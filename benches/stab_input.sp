@@ -85,6 +85,8 @@ let ugf_dm = fu_dm/1e6
 let ugf_cm = fu_cm/1e6
 let tdc_dm = mag_dm[0]
 let tdc_cm = mag_cm[0]
+meas ac t10k_dm_db find mag_dm at=10k
+let loop_gain = 10^(t10k_dm_db/20)
 
 echo "pm_deg = $&pm_dm"
 echo "pm_deg = $&pm_cm"
@@ -94,5 +96,6 @@ echo "ugf_dm_mhz = $&ugf_dm"
 echo "ugf_cm_mhz = $&ugf_cm"
 echo "t0_dm_db = $&tdc_dm"
 echo "t0_cm_db = $&tdc_cm"
+echo "loop_gain_min = $&loop_gain"
 .endc
 .end

@@ -16,8 +16,12 @@ xmp5 ib5 ptop vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16
 xmp6 ib6 ptop vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcm divider, 2 x 100 kOhm, 9 uA at 1.8 V
-xrtop vdd vcm vss sky130_fd_pr__res_high_po w=2 l=610
-xrbot vcm vss vss sky130_fd_pr__res_high_po w=2 l=610
-* 4 pF: holds vcm against the CMFB sense network's kick
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* w = 1.41 um, a kit width
+xrtop vdd vcm vss sky130_fd_pr__res_high_po w=1.41 l=429.6
+xrbot vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=429.6
+* 4 pF in four MIM units: holds vcm against the CMFB sense network's kick
+xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends bias

@@ -7,6 +7,15 @@ xmd ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd
 * 10x: 100 uA tail, Vdsat about 65 mV, 106 mV of headroom at ss_cold with the input at vdd/2 - 0.1
 xmt tail ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
 
+* cascode bias legs, fixed copies of the reference
+* Both cascode gates hang on fixed 5 uA legs, so the bias has no zero-current state and needs no
+* start-up circuit.
+xmbn1 nb1 ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn2 vpc ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* narrow diode: its Vsg less the cascodes' sets the load mirror's Vsd, about 80 mV over Vdsat
+xmbp2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * input pair
 * The pair sits in its own p-well on deep n-well with the body tied to the tail, which removes
 * about 20 mV of body effect from Vgs. The tail headroom at ss_cold depends on it.
@@ -24,25 +33,31 @@ xm2a da vcas ca vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 
 xm2b db vcas cb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * narrow and long: Vgs about 0.15 V above the cascodes at 5 uA
 xmcb vcas vcas tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/10 of xm3a: 5 uA into xmcb, tracks the pair current
-xmpb vcas da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5 uA into xmcb from the fixed leg
+xmpb vcas nb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* active load
-* 24 um2: mirror pole near 3x the common-mode crossover; offset sigma 1.0 mV at the input with the pair
-xm3a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* active load, low-voltage cascode mirror
+* The cascode lifts the first stage from 46 to 58 dB at ff_hot, which the 20 dB loop needs for a loop
+* gain of 300. W/L = 30 keeps the mirror in moderate inversion, so Vsg less Vdsat still leaves the
+* diode-side cascode its Vds at ff_hot; 30 um2 gives about 1 mV of offset sigma at the input.
+xm3a pa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 * matched to xm3a
-xm3b db da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xm3b pb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* load cascodes, L = 0.7: gm/gds near 20, and a pole at pa and pb well above the common-mode crossover
+xm4a da vpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.7 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* matched to xm4a
+xm4b db vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.7 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 
 * second stage
 * L = 0.7: small gate load on the first stage, which sets the output pole
 xm6 out db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=4 ad=29 as=29 pd=202.3 ps=202.3
-* 23x: 230 uA sink
-xms out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=368 l=1 nf=32 ad=106.7 as=106.7 pd=754.6 ps=754.6
+* 40x: 400 uA sink, for gm6 and a Vsg that leaves the load stack its headroom at ff_hot
+xms out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=1317.1 ps=1317.1
 
 * compensation
 * 2.2 kOhm: left-half-plane zero near the common-mode crossover; larger values push the crossover
 * out at ss_cold, where the resistor is high and 1/gm6 low
-xrz db cz vss sky130_fd_pr__res_high_po w=2 l=11
+xrz db cz vss sky130_fd_pr__res_high_po w=2.85 l=16.2
 * 1.7 pF: sets the closed-loop bandwidth to 8.9 MHz at ss_cold
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 

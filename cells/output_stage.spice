@@ -19,10 +19,13 @@ xmpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 xmnmir pmir ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprep vcmt pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmrep vcmt vcmt srep srep sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 22.5 kOhm: 0.45 V at 20 uA
-xrrep srep vss vss sky130_fd_pr__res_high_po w=2 l=137.3
-* 4 pF: filters the replica's noise off trim_cell's CM reference
-xcrep vcmt vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* 22 kOhm at w = 2.85 um: 0.45 V at 20 uA
+xrrep srep vss vss sky130_fd_pr__res_high_po w=2.85 l=196.2
+* 4 pF in four MIM units: filters the replica's noise off trim_cell's CM reference
+xcrep1 vcmt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcrep2 vcmt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcrep3 vcmt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcrep4 vcmt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * clock driver
 xbuf1 clk vss vss vdd vdd clkb1 sky130_fd_sc_hd__inv_2

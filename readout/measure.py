@@ -88,6 +88,23 @@ def step_gain(high, low, step, spread_limit=SPREAD_LIMIT, gain_range=GAIN_RANGE)
     return gain
 
 
+def plateau_spread(high, low):
+    """Largest spread of the window positions of either level, in percent of the step."""
+    high = numpy.asarray(high, dtype=float)
+    low = numpy.asarray(low, dtype=float)
+    if high.size < 2 or low.size < 2:
+        raise MeasurementError("a level has fewer than two positions")
+    if not (numpy.all(numpy.isfinite(high)) and numpy.all(numpy.isfinite(low))):
+        raise MeasurementError("a level is not finite")
+    amplitude = high.mean() - low.mean()
+    if amplitude <= 0:
+        raise MeasurementError(
+            "high level %.4g V is not above low level %.4g V in the expected phase"
+            % (high.mean(), low.mean()))
+    spread = max(numpy.ptp(high), numpy.ptp(low))
+    return 100.0 * spread / amplitude
+
+
 def record_gain(time, value, first_edge, step, per_half=10, window=WINDOW,
                 high_first=True, gain_range=GAIN_RANGE):
     """Held samples, levels and gain of one record in one call."""

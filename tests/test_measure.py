@@ -105,3 +105,28 @@ def test_unreadable_file_raises(tmp_path):
         measure.read_wrdata(str(path))
     with pytest.raises(MeasurementError):
         measure.read_wrdata(str(tmp_path / "absent.txt"))
+
+
+def test_plateau_spread_known_answer():
+    print("plateau of 0.4 V with a 0.2 mV creep on the high level")
+    high = numpy.array([0.2, 0.20005, 0.2001, 0.20015, 0.2002])
+    low = numpy.full(5, -0.2)
+    assert measure.plateau_spread(high, low) == pytest.approx(0.05, rel=1e-2)
+
+
+def test_plateau_spread_takes_the_worse_level_in_both_orders():
+    flat = numpy.full(5, 0.2)
+    creeping = 0.2 + numpy.array([0, 1e-4, 2e-4, 3e-4, 4e-4])
+    assert measure.plateau_spread(creeping, -flat) == pytest.approx(0.1, rel=1e-2)
+    assert measure.plateau_spread(flat, -creeping) == pytest.approx(0.1, rel=1e-2)
+    assert measure.plateau_spread(creeping, -creeping * 2) > measure.plateau_spread(creeping, -flat)
+
+
+def test_plateau_spread_refuses_garbled_input():
+    level = numpy.full(5, 0.2)
+    with pytest.raises(MeasurementError):
+        measure.plateau_spread(-level, level)
+    with pytest.raises(MeasurementError):
+        measure.plateau_spread(level[:1], -level)
+    with pytest.raises(MeasurementError):
+        measure.plateau_spread(numpy.array([0.2, math.nan, 0.2]), -level)

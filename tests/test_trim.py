@@ -28,12 +28,18 @@ def test_known_code_for_planted_errors():
 
 
 def test_picks_nearest_not_last_below():
+    # Codes 8, 4, 2 and 3 are tried; code 3 is the last at or below 1000 (998), and code 4
+    # above it is nearer (1001), so a search that keeps the last code below returns 3.
+    gains = {code: 989.0 + 3.0 * code for code in range(16)}
+    code, gain, tried = trim.search(gains.__getitem__, log=None)
+    assert sorted(tried) == [2, 3, 4, 8]
+    assert code == 4 and gain == pytest.approx(1001.0)
+
+
+def test_nearest_below_when_below_is_nearer():
     gains = {code: 990.0 + 3.0 * code for code in range(16)}
     code, gain, _ = trim.search(gains.__getitem__, log=None)
     assert code == 3 and gain == pytest.approx(999.0)
-    gains = {code: 985.0 + 3.0 * code for code in range(16)}
-    code, gain, _ = trim.search(gains.__getitem__, log=None)
-    assert code == 5 and gain == pytest.approx(1000.0)
 
 
 def test_unreachable_high_raises():
