@@ -14,7 +14,7 @@ xmbn1 nb1 ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 p
 xmbp1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn2 vpc ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * narrow diode: its Vsg less the cascodes' sets the load mirror's Vsd, about 80 mV over Vdsat
-xmbp2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * The pair sits in its own p-well on deep n-well with the body tied to the tail, which removes
@@ -37,16 +37,17 @@ xmcb vcas vcas tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 nf=1 ad=0.29 as=0.
 xmpb vcas nb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * active load, low-voltage cascode mirror
-* The cascode lifts the first stage from 46 to 58 dB at ff_hot, which the 20 dB loop needs for a loop
-* gain of 300. W/L = 30 keeps the mirror in moderate inversion, so Vsg less Vdsat still leaves the
+* The cascode lifts the first stage from 46 to about 58 dB at ff_hot, which the 20 dB loop needs for
+* a loop gain of 300. W/L = 30 keeps the mirror in moderate inversion, so Vsg less Vdsat still leaves the
 * diode-side cascode its Vds at ff_hot; 30 um2 gives about 1 mV of offset sigma at the input.
 xm3a pa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 * matched to xm3a
 xm3b pb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
-* load cascodes, L = 0.7: gm/gds near 20, and a pole at pa and pb well above the common-mode crossover
-xm4a da vpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.7 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* load cascodes, L = 1: gm/gds near 20 at fs and 85 C; their pole at pa and pb sits near the
+* common-mode crossover at ss_cold, which the larger Miller capacitor pays for
+xm4a da vpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
 * matched to xm4a
-xm4b db vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.7 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xm4b db vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
 
 * second stage
 * L = 0.7: small gate load on the first stage, which sets the output pole
@@ -58,8 +59,9 @@ xms out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.
 * 2.2 kOhm: left-half-plane zero near the common-mode crossover; larger values push the crossover
 * out at ss_cold, where the resistor is high and 1/gm6 low
 xrz db cz vss sky130_fd_pr__res_high_po w=2.85 l=16.2
-* 1.7 pF: sets the closed-loop bandwidth to 8.9 MHz at ss_cold
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* 2 pF in two MIM units: sets the closed-loop bandwidth and the common-mode margin at ss_cold
+xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire load estimates
 cwire_db db vss 10f
