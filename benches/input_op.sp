@@ -33,7 +33,7 @@ foreach cm $cm_lo $cm_hi
       echo "headroom_{$side}_{$dev}_mv = $&hr"
       let hr_min = min(hr_min, hr)
     end
-    foreach dev mpb mbp1 mbp2 m3a m3b m4a m4b m6
+    foreach dev mpb mbp1 mbp2d m3a m3b m4a m4b m6
       let hr = 1000*(@m.xdut.xin.xota{$side}.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xin.xota{$side}.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
       echo "headroom_{$side}_{$dev}_mv = $&hr"
       let hr_min = min(hr_min, hr)

@@ -13,8 +13,12 @@ xmt tail ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4
 xmbn1 nb1 ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbp1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn2 vpc ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* narrow diode: its Vsg less the cascodes' sets the load mirror's Vsd, about 80 mV over Vdsat
-xmbp2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stacked diode, four 4/1 units at the load cascodes' L, so it tracks their
+* threshold, with 16 um2 of gate against its mismatch, which lands on the load mirror's Vsd
+xmbp2a vpc1 vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp2b vpc2 vpc vpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp2c vpc3 vpc vpc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp2d vpc vpc vpc3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * The pair sits in its own p-well on deep n-well with the body tied to the tail, which removes

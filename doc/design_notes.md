@@ -32,6 +32,20 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **A sink at L = 0.5 um made the mirror ratio depend on the corner.** Supply current ranged from 544 to 748 uA over corners. The sink keeps its diode's L = 1 um.
 
+**The input cell's loop gain was 35.6 dB at ff_hot.** The first stage's simple PMOS mirror set its output resistance (about 18 kOhm of ro at L = 0.5 and 45 uA), so the OTA gave 61 dB into its load at ff_hot (se_ol scratch bench, at ff_hot). A low-voltage cascode on the mirror, fed from a fixed bias leg, and a 400 uA second stage give 71 to 80 dB, and the differential loop gain at 10 kHz is 304 at its worst crossing (fs, 1.6 V, 85 C) and 421 at ff_hot (stab_input).
+
+**The first load cascode had no Vds at ff_hot.** With the mirror at W/L = 120 its Vsg was only 0.33 V at ff_hot, and the diode-side cascode, whose Vsd is the mirror's Vsg less the mirror's Vsd, sat 108 mV below Vdsat (input_op, ff_hot). A self-cascode mirror with no bias lost gain instead (30 dB first stage at ff_hot). The mirror is now W/L = 30 at L = 1, in moderate inversion, and the bias diode was sized on the input_op bench so that the least margin of the four load devices is 58 mV (ss_cold).
+
+**The cascode bias diode's mismatch landed on the load mirror.** A single 0.78/1 diode set the mirror's Vsd one for one, with a threshold sigma of 12 mV against 7 mV of headroom margin (independent reading of the change). A single long diode of larger area (4/4) tracked the L = 1 cascodes poorly over corners (50 mV at ff_hot, 53 mV at ss_cold). The diode is now a stack of four 4/1 units, 16 um2 of gate, whose least margin is 58 mV at ss_cold and 62 mV at ff_hot (input_op).
+
+**Wide load cascodes cut the common-mode margin.** Cascodes of 160/1 put a pole near 57 MHz at the mirror sources, against a common-mode crossover of 127 MHz at ss_cold, and the margin fell to 55 deg. They are 120/1 now, and a 2 pF Miller capacitor in two MIM units lowers the crossover: 59 deg at ss_cold, 70 deg at ff_hot (stab_input).
+
+**The cascode bias had a zero-current state.** xmpb copied the load current into the cascode-bias diode, so with the pair off the bias stayed off. The startup_input bench, run on that circuit at ss_cold, left the outputs 87 mV from their operating point with the cascode gate at 0.26 V after 30 us. Both cascode gates now hang on fixed legs from the reference, and the same bench leaves under 0.01 mV at tt, ss_cold and ff_hot.
+
+## Output stage
+
+**The follower's sink left saturation at ss with low resistors.** The follower level is I R of the replica's resistor, so with low poly resistance at ss and 1.6 V it rested at 0.33 V, and the follower gain at the -0.2 V peak fell to 0.915 of its rest value (out_op at the crossed corner ss, 1.6 V, -20 C, low resistors and capacitors). The sinks are twice as wide (320/1), which gives 0.952 there. The level still follows the absolute resistance, so this corner keeps the least margin of the output stage.
+
 ## Gain cells
 
 **Standard-Vt PMOS in the CM error amplifier was in triode.** pfet_01v8's threshold is near 1 V, and it needed 1.57 V of Vsg at 20 uA. Every PMOS in ota_fd is LVT.
