@@ -1,9 +1,14 @@
 # kaycolumn readout
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+CROSSED := ff_low_hot,ss_high_cold,sf_low_cold,sf_high_hot,sf_low_hot,fs_low_cold,fs_high_hot,fs_low_hot,ss_rlow_clow,ff_rhigh_chigh
+CROSSED_BENCHES := stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps chain unit signoff test settle clean
+.PHONY: all deps chain unit signoff test settle layout crossed clean
 
 all: chain
 
@@ -11,7 +16,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # chain at the typical corner, printing its gain
-chain: deps
+chain: deps build/gds/gain_cell.gds
 	@echo "make: simulating the whole chain at 60 dB and trim code 8, typical corner, about 3 minutes on one core"
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/readout.toml chain --corner tt --out build/chain | tee build/chain.log
@@ -20,7 +25,17 @@ chain: deps
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps
+# gain_cell from its Magic script
+build/gds/gain_cell.gds: layout/gain_cell.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gain_cell.tcl
+
+layout: build/gds/gain_cell.gds
+
+# picture of the drawn cell for the datasheet
+doc/gain_cell_layout.png: build/gds/gain_cell.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+signoff: deps build/gds/gain_cell.gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -29,6 +44,10 @@ signoff: deps
 	exit $$status
 
 test: unit signoff
+
+# each block's shortest benches at the crossed corners, outside CI
+crossed: deps build/gds/gain_cell.gds
+	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 4 --out build/crossed | tee build/crossed.log
 
 # gain change 00 to 11 with 4 mV of input offset, too long for CI
 settle: deps

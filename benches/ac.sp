@@ -30,6 +30,16 @@ let fhp_khz = fhp/1e3
 let peak_db = top-db(mid)
 print bw_mhz fhp_khz peak_db mid
 
+* band where the response stays within 0.1% of its 100 kHz value
+let lo = mid*0.999
+meas ac flat_lo when g=lo rise=1
+meas ac flat_hi when g=lo fall=last
+meas ac flat_top max g from=flat_lo to=flat_hi
+let flat_lo_khz = flat_lo/1e3
+let flat_hi_khz = flat_hi/1e3
+let flat_over_pct = 100*(flat_top/mid - 1)
+print flat_lo_khz flat_hi_khz flat_over_pct
+
 * high-pass corner at the other codes
 foreach code 0 1 2
   alterparam gaincode=$code

@@ -2,7 +2,7 @@ servo range against input offset
 .param gaincode=3
 .param trimcode=8
 .param boosted=0
-.param offset=12m
+.param offset=16m
 .include benches/harness.spice
 .include benches/pins.spice
 
@@ -21,7 +21,7 @@ op
 let offset_plus_mv = (v(outp)-v(outn))*1e3
 let offset_mv = abs(offset_plus_mv)
 print offset_plus_mv offset_mv
-alterparam offset=-12m
+alterparam offset=-16m
 reset
 op
 let offset_minus_mv = (v(outp)-v(outn))*1e3

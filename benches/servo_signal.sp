@@ -34,7 +34,7 @@ xdut vdd 0 senp senn srvp srvn boost g0 g1 ibn offset_servo
 
 * capacitance of one integrator plate
 vcal cal 0 dc 0 ac 1
-xccal cal 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xccal cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=18
 
 .control
 set num_threads=1
@@ -51,7 +51,7 @@ foreach amp 0 1
   reset
   echo "servo_signal: square amplitude $amp"
   tran 10n 360u 0 20n
-  let vintd = v(xdut.intp)-v(xdut.intn)
+  let vintd = v(xdut.xcore.intp)-v(xdut.xcore.intn)
   meas tran va avg vintd from=140u to=160u
   meas tran vb avg vintd from=340u to=360u
   let iout = $cint*(vb-va)/200e-6

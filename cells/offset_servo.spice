@@ -1,8 +1,14 @@
 * offset servo
 .subckt offset_servo vdd vss senp senn srvp srvn boost g0 g1 ibn
+xcore vdd vss senp senn srvp srvn boost g0 g1 ibn cmfb cmfb servo_core
+.ends offset_servo
+
+* servo core
+* The loads' gate (cmld) has a pin of its own, so that a probe can break the integrator's
+* common-mode loop there.
+.subckt servo_core vdd vss senp senn srvp srvn boost g0 g1 ibn cmfb cmld
 
 * mode bits
-xinv0 g0 vss vss vdd vdd g0b sky130_fd_sc_hd__inv_1
 xinv1 boost vss vss vdd vdd boostb sky130_fd_sc_hd__inv_1
 
 * reference mirrors
@@ -19,7 +25,13 @@ xra1p senp avp1 vss sky130_fd_pr__res_high_po w=0.35 l=498
 xra2p avp1 avp vss sky130_fd_pr__res_high_po w=0.35 l=498
 xra1n senn avn1 vss sky130_fd_pr__res_high_po w=0.35 l=498
 xra2n avn1 avn vss sky130_fd_pr__res_high_po w=0.35 l=498
-xcav avp avn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* six 29 um units, 10.1 pF
+xcav1 avp avn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcav2 avp avn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcav3 avp avn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcav4 avp avn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcav5 avp avn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcav6 avp avn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * boost shorts half of each arm (16 kHz). No DC current flows, so R_on does not matter.
 xsap senp boost avp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsan senn boost avn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,59 +43,101 @@ cwire_avn avn vss 30f
 xmc0 ncode1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 nA a finger
 xmc1 ncode1 ncode1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc2 pcode2 ncode1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 nA a finger
+* 200 nA, so that every node below carries ten times its leakage at 85 C
+xmc2 pcode2 ncode1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 20 nA a finger
 xmc3 pcode2 pcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* g1 low: eleven times the tail, ten for the ratio and one for the lower gm/I
+* g1 low: fourteen times the current, ten for the ratio and four for the lower gm/I at code 00
 xmc4 ncode3 pcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc5 ncode3 pcode2 sg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc5 ncode3 pcode2 sg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * source-side switches keep the leg devices matched to their diodes
 xsg1 sg1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 71 pA a finger at g1 high
+* 0.71 nA a finger at g1 high
 xmc6 ncode3 ncode3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 3/4 of the diode, which sets f_hp to 1.5 kHz
 xmc7 pcode4 ncode3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc8 pcode4 pcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gm1 tail legs: 11 units, 21 at g0 low (ratio 1.82 and the lower gm/I), x3.6 in boost
-xmt1 tail pcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2 tail pcode4 st2 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* code legs: 11 units, 21 at g0 low (ratio 1.82 and the lower gm/I), x3.6 in boost
+* They sum into nsum at ten times the gm1 tail, so the off legs leak onto a node that carries nA.
+xmt1 nsum pcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2 nsum pcode4 st2 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst2 st2 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3 tail pcode4 st3 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3 nsum pcode4 st3 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst3 st3 boostb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4 tail pcode4 st4 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4 nsum pcode4 st4 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst4a st4 boostb st4b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst4b st4b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ten units, each one gm1 tail
+xmns nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* common-mode amplifier tail legs, a copy of the gm1 tail
-xmk1 cmtail ncode3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmk2 cmtail ncode3 sk2 vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk2 sk2 g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmk3 cmtail ncode3 sk3 vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk3 sk3 boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmk4 cmtail ncode3 sk4 vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk4a sk4 boost sk4b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk4b sk4b g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gm1 tail, one unit through a PMOS diode
+xmtn ptail nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* common-mode amplifier tail, ten gm1 tails
+xmk cmtail nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gm1 pair
 * Each device drives the opposite side, so senp above senn raises intp and cuts gm2's sink on srvp.
-* 100 um2 (offset sigma 1.1 mV), wide so that gm/I falls only 17% from code 11 to code 00
-xm1n intp avn tail vdd sky130_fd_pr__pfet_01v8 w=60 l=1.7 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xm1p intn avp tail vdd sky130_fd_pr__pfet_01v8 w=60 l=1.7 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 60 um2 (offset sigma 1.4 mV), still in weak inversion at code 00 in boost
+xm1n intp avn tail vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1p intn avp tail vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The pair's drain-gate transcapacitance (about 10 fF at code 11) feeds the gate signal into R_z,
+* which makes loop gain at -180 deg above the averager's pole and lifted the midband gain by 1%.
+* A capacitor from each gate to the integrator node that its own device does not drive cancels it.
+xcnp avp intp sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcnn avn intn sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 * loads, 80 um2: offset sigma 0.6 mV
-xm2p intp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2n intn cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2p intp cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2n intn cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrator, 20 pF a side
+* integrator, 30 pF a side
 * The series resistor puts a zero on the averager's pole (R_z C_int = 2 R_arm C_av, same resistor
 * and capacitor types), so the loop stays first order and its high-pass response does not peak.
-xrzp intp izp vss sky130_fd_pr__res_high_po w=0.35 l=498
-xrzp2 izp izp2 vss sky130_fd_pr__res_high_po w=0.35 l=498
-xcip izp2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrzn intn izn vss sky130_fd_pr__res_high_po w=0.35 l=498
-xrzn2 izn izn2 vss sky130_fd_pr__res_high_po w=0.35 l=498
-xcin izn2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrzp intp izp vss sky130_fd_pr__res_high_po w=0.35 l=332
+xrzp2 izp izp2 vss sky130_fd_pr__res_high_po w=0.35 l=332
+* eighteen 29 um units, 30.3 pF
+xcip1 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip2 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip3 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip4 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip5 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip6 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip7 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip8 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip9 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip10 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip11 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip12 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip13 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip14 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip15 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip16 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip17 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip18 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xrzn intn izn vss sky130_fd_pr__res_high_po w=0.35 l=332
+xrzn2 izn izn2 vss sky130_fd_pr__res_high_po w=0.35 l=332
+xcin1 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin2 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin3 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin4 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin5 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin6 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin7 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin8 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin9 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin10 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin11 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin12 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin13 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin14 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin15 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin16 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin17 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin18 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 cwire_intp intp vss 50f
 cwire_intn intn vss 50f
 
@@ -112,16 +166,17 @@ xmzp yp yp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 xmqp intn yp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gm2 pair
-* 4 uA a side
-xmgt_p sgp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgt_n sgn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 uA a side
+xmgt_p sgp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgt_n sgn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * LVT in moderate inversion, whose low Vsg leaves the tails 0.3 V at 1.6 V, slow, -20 C
 xmg_p foldp intp sgp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmg_n foldn intn sgn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 2 x 79 kOhm for 8.5 uS in the pair and 17 uS after the 1:2 fold
+* 2 x 45 kOhm for 14 uS in the pair and 28 uS after the 1:2 fold, so that +/-11 uA of reach
+* needs no more than 0.6 V across the integrator
 * The midpoint follows the integrator's common mode and feeds the common-mode amplifier.
-xrdp sgp cmsense vss sky130_fd_pr__res_high_po w=0.35 l=78
-xrdn cmsense sgn vss sky130_fd_pr__res_high_po w=0.35 l=78
+xrdp sgp cmsense vss sky130_fd_pr__res_high_po w=0.35 l=44
+xrdn cmsense sgn vss sky130_fd_pr__res_high_po w=0.35 l=44
 
 * fold to the taps, 1:2
 * L = 2 um: DIBL at the 0.9 V tap would upset the cancellation below
@@ -129,25 +184,56 @@ xmfp foldp foldp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.1
 xmfn foldn foldn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmop_p srvp foldp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmop_n srvn foldn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 uA each, against the fold outputs' common mode
-xmcp srvp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn srvn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12 uA each, against the fold outputs' common mode: +/-12 uA of reach
+xmcp srvp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn srvn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode reference
 * LVT diode at 1 uA, about 0.5 V, the middle of the integrator swing
 xmrf cmref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrd cmref cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* replica of one gm2 finger at its current density
-xmrs repsrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica of one gm2 finger at half its current density
+xmrs repsrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrp vss cmref repsrc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * common-mode amplifier onto the gm1 loads
-* tail equal to gm1's, so the diode copies half of it into each load
+* Tail at ten gm1 tails and a 10:1 diode, so every device carries ten times the loads' current.
 xmaa cma cmsense cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmab vdd repsrc cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* LVT: the regular PMOS diode leaves the pair no Vds at 1.6 V, slow, -20 C
-xmpa cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpb cmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* as the loads
-xmld cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends offset_servo
+* LVT, because a regular PMOS diode needs 0.9 V at -20 C, slow. At w/l = 1/20 its leakage with
+* no gate drive is a quarter of the w/l = 2/10 device's 0.5 nA at 85 C, fast PMOS.
+xmpa cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb cmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ten load units
+xmld cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* common-mode slew aid, enabled in boost
+* From a discharged start the loads are off and the gm1 tail alone would take 7 to 24 ms to lift
+* C_int. NMOS followers shift cmsense and repsrc down by one Vgs, so an LVT PMOS pair has headroom
+* at 1.6 V, -20 C. Below the operating point the sense side passes more than 1.2 times the
+* reference side, and a tenth of the excess (up to 260 nA) charges each plate. The threshold is
+* a ratio of like devices, so it stays a few mV below balance at every corner.
+xmfa vdd cmsense lsa vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfb vdd repsrc lsb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2 uA sinks, off outside boost
+xmka lsa ibn ska vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xska ska boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkb lsb ibn skb vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xskb skb boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 uA tail
+xmut cmaid pref sut vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsut sut boostb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak inversion, 20 um2 a side
+xmua ua lsa cmaid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmub ub lsb cmaid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 10:12 mirror of the reference side onto the sense side, the excess into a 10-unit diode
+xmnb ub ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnm ua ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnd ua ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmus ur ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* regular-Vt output mirror, 2:1, so that the integrator nodes see only regular-Vt leakage
+xmur ur ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* separate outputs, so that their mismatch puts little differential charge on C_int
+xmup intp ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmun intn ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends servo_core

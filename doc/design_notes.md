@@ -72,7 +72,9 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 ## Offset servo
 
-**The high-pass response peaked by 1.1 dB.** With the averager's pole at 8.6 kHz and the loop crossing near 1.5 kHz, the closed loop is second order, and the ac bench showed 1.08 to 1.14 dB of peaking near 5 kHz at every corner. A resistor in series with each C_int puts a zero on the averager's pole. It is drawn from the averager's own resistor type and the same MIM, so R_z C_int tracks 2 R_arm C_av over corners. The peaking fell to under 0.001 dB, and f_hp is 1.35 to 1.81 kHz. With R_z in place the midband response shows a bump of about +1.2% near 100 kHz (971 at 10 kHz, 982 at 100 kHz, 972 at 1 MHz, against 969 with the servo cut off, at tt). The servo's loop gain there is only about 0.015, but with more lag than the integrator alone gives. Cross-coupled neutralising capacitors on gm1 did not remove it, so gm1's gate-drain feedthrough is not its cause, and the cause is not settled. It is far inside the peaking row and the trim takes it out of the gain.
+**The high-pass response peaked by 1.1 dB.** With the averager's pole at 8.6 kHz and the loop crossing near 1.5 kHz, the closed loop is second order, and the ac bench showed 1.08 to 1.14 dB of peaking near 5 kHz at every corner. A resistor in series with each C_int puts a zero on the averager's pole. It is drawn from the averager's own resistor type and the same MIM, so R_z C_int tracks 2 R_arm C_av over corners. The peaking fell to under 0.001 dB, and f_hp is 1.35 to 1.81 kHz. With R_z in place the midband response showed a bump of about +1.2% near 100 kHz, whose cause is the next entry.
+
+**The 1% midband bump came from gm1's drain-gate transcapacitance.** A stand-in loop of the servo alone shows gm1's drain current with an imaginary part of 10 fF times the gate signal at code 11, and R_z turns that into loop gain at -180 deg above the averager's pole, about K C_dg / C_int. A 15 fF capacitor from each averager output to the opposite integrator node removed the bump on the landed servo in the same stand-in, and a 10 fF MIM does it on the new one (ac at tt on the same tree: 1006.8 at 100 kHz without it and 996.1 with it). The earlier neutralisation attempt did not work, probably because it was wired to the node that the device drives itself.
 
 **The kit's model stopped on one PMOS geometry.** pfet_01v8 at w = 4, nf = 2, l = 2 fails parameter checking (negative Vsat in that bin). Every PMOS mirror of the servo uses one unit device (w = 2, l = 2).
 
@@ -83,3 +85,31 @@ Each entry is a design failure met while the chain was brought up, with its caus
 **The integrator's CM loop latched at ss_cold.** The regular PMOS diode in the CM amplifier needs 0.87 V at -20 C and left the NMOS pair no Vds. It is an LVT diode.
 
 **Boost could not move C_int fast enough.** With the averaged input clipped, scaling gm1's tail alone gives 0.13 V/ms, about 1.5 ms for 200 mV. A slew aid in boost mode adds up to 70 nA a side beyond about 40 mV of averaged input and no gm near balance, for 4.6 V/ms at tt.
+
+**Servo range collapsed at the hot skewed corners.** With +/-16 mV of input offset the servo_range bench gave 112 mV at fs_low_hot and 935 mV at sf_low_hot on the landed servo (servo_range on the landed servo). The common-mode amplifier's LVT mirror (w/l = 2/10) leaks 0.5 nA with no gate drive at 85 C, fast PMOS (fs in this kit), against 0.375 nA in each gm1 device, so the loads could not be turned off. The code legs now sum into an NMOS diode at ten times the gm1 tail, the common-mode amplifier runs at ten gm1 tails into a 10:1 diode, and its mirror is LVT at w/l = 1/20: servo_block now prints at least 16 times the off-state leakage on every servo node at fs_low_hot.
+
+**A regular-Vt mirror in the common-mode amplifier latched the integrator at ss_cold.** With a regular PMOS diode (w/l = 4/4) the integrator sat at 1.57 V at 1.6 V, slow, -20 C (an operating point at ss_cold), because the diode needs about 0.9 V and the NMOS pair had no Vds left. The mirror went back to LVT, made long and narrow so that its leakage stays a quarter of the old device's.
+
+**Reach was limited by the integrator swing, not by gm2's current.** Raising gm2's tails to 6 uA with the 2 x 79 kOhm degeneration still gave 53 mV at ff_hot and 161 mV at fs_low_hot with 16 mV of input offset (servo_range), with one integrator node at 10 mV. The degeneration is now 2 x 45 kOhm, so 11 uA needs about 0.6 V across the integrator. C_int went from 20 to 30 pF a side to keep K gm1 and the gm1 currents, and R_z fell by the same ratio.
+
+**A common-mode slew aid with its threshold from two mirror types stopped 20 to 57 mV short.** The first aid (an NMOS pair from ibias against a threshold of PMOS units from pref, startup bench) switched off 13 to 23 mV below the operating point at tt, ff_hot and fs_low_hot and 57 mV below at ss_cold, code 11, where its regular PMOS diode also left the pair no Vds. The aid now shifts cmsense and repsrc down through NMOS followers into an LVT PMOS pair whose threshold is a 10:12 mirror of like NMOS devices, and feeds the plates through a regular-Vt mirror (startup: 9.5 to 17.4 mV at the end of boost at tt, ss_cold, ff_hot and fs_low_hot).
+
+**A probe node referenced by the wrong path stopped servo_block.** After the servo was split into offset_servo and servo_core, the bench's copy of the cmfb voltage named xdut.xcore.cmfb, which does not exist, so ngspice made a floating node and the operating point failed (servo_block). The node belongs to the wrapper (xdut.cmfb).
+
+## Gain cell layout
+
+**Guard rings of unequal devices overlapped.** Abutting the 16 um tap switch against the 4 um servo switch gave Magic's "This layer can't abut or partially overlap between subcells" (4 errors, the first build with the switch rows). The kit generators put each device's ring on its fixed box, so only devices of equal height can share a ring edge. Devices of unequal height now sit 1 um apart with a strip of local interconnect bridging the rings, and each PMOS row lies in one drawn n-well.
+
+**Lead-capacitor stack too close to the MIM.** The via stack that takes each top plate down to its track sat 0.75 um from the capacitor, and Magic flagged capm.11 (34 errors): metal3 of another net must stay 1.34 um from a MIM. The stack is now 1.8 um from the bottom plate, and the next capacitor keeps 2 um from it.
+
+**Lead capacitor left floating.** LVS showed both 4.3 um capacitors' top plates alone on their own nets, because the metal4 stub ran at the track's height, 2.8 um above the row's centre and outside the 4.3 um plate. The stub now leaves the plate at its centre and turns to the track on metal4.
+
+**String ends wired to the wrong side's capacitors.** The first bus took fbn to the n-side capacitors (LVS: "port fbn lacks 1 cap_mim_m3_1 bottom plate"). In the schematic each side's C_f and lead capacitor return to that side's own string end (cfp to fbn), so the bus now serves its own side, and its track spans both capacitors.
+
+**Gate strap too close to the drain strips.** A 0.29 um metal1 strap drawn centred on the gate contact reached 0.13 um from the strips above it in a test cell (met1.2, 8 errors). The strap now stops at the contact's top edge.
+
+**Odd finger counts left drains open.** With 9, 17 or 27 fingers the last strip is a drain, but the drain bar stopped one strip short, and LVS found five nfet_01v8 with one floating source or drain. The source and drain bars now end on the last strip of their own parity.
+
+**The schematic's estimated wire loads stopped LVS.** cells/gain_cell.spice held eight cwire_* capacitors, and signoff's LVS refuses ideal elements ("the schematic holds ideal elements, which can't be drawn", first `signoff run signoff/gain_cell.toml`). With them gone, the same layout and configuration pass DRC, LVS, extraction, stab_cell and the fault (run on a copy of the schematic without them). The lines were deleted from the schematic, since the cell is drawn.
+
+**gain_op cannot run on the extracted cell.** With the layout key in a scratch copy of signoff/readout.toml, gain_op at tt stopped on 720 errors such as "no such device or model name m.xdut.xgain.xst2pn...", because the extracted netlist renumbers the devices whose Vds, Vdsat and gds the bench reads. The headroom and tap-resistance rows of gain_cell need the schematic (or probes on nets), so that bench keeps gain_cell's schematic while the chain rows run on the layout.
