@@ -28,22 +28,17 @@ let ti = -ihalf / (1 + ihalf)
 let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 alter ipgp ac = 0
 alter ipgn ac = 0
-let mag = abs(tl)
-let phase = 180 / pi * cph(tl)
-let pm = 0
-let fc = 0
-let k = 0
-while k < length(mag) - 1
-  if mag[k] >= 1 and mag[k+1] < 1
-    let pm = 180 + phase[k] + (phase[k+1] - phase[k]) * (mag[k] - 1) / (mag[k] - mag[k+1])
-    let fc = frequency[k]
-  end
-  let k = k + 1
-end
-let t0 = mag[0]
+let tdb = db(tl)
+let tph = 180 / pi * cph(tl)
+let fc = -1
+let phc = -180
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph when tdb=0 fall=last
+let pm = (fc gt 0) * (180 + phc)
+let t0 = mag(tl[0])
 echo "pm_deg = $&pm"
 echo "pm_gain20_deg = $&pm"
-echo "gain20 common-mode loop gain at 10 kHz $&t0, crossing near $&fc Hz"
+echo "gain20 common-mode loop gain at 10 kHz $&t0, crossing at $&fc Hz"
 
 * gain0 loop
 alter vhig dc = 0
@@ -64,22 +59,17 @@ let ti = -ihalf / (1 + ihalf)
 let tl = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 alter ipgp ac = 0
 alter ipgn ac = 0
-let mag = abs(tl)
-let phase = 180 / pi * cph(tl)
-let pm = 0
-let fc = 0
-let k = 0
-while k < length(mag) - 1
-  if mag[k] >= 1 and mag[k+1] < 1
-    let pm = 180 + phase[k] + (phase[k+1] - phase[k]) * (mag[k] - 1) / (mag[k] - mag[k+1])
-    let fc = frequency[k]
-  end
-  let k = k + 1
-end
-let t0 = mag[0]
+let tdb = db(tl)
+let tph = 180 / pi * cph(tl)
+let fc = -1
+let phc = -180
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph when tdb=0 fall=last
+let pm = (fc gt 0) * (180 + phc)
+let t0 = mag(tl[0])
 echo "pm_deg = $&pm"
 echo "pm_gain0_deg = $&pm"
-echo "gain0 common-mode loop gain at 10 kHz $&t0, crossing near $&fc Hz"
+echo "gain0 common-mode loop gain at 10 kHz $&t0, crossing at $&fc Hz"
 
 * trim20 loop
 alter vhig dc = $vs
@@ -100,22 +90,17 @@ let ti = -ihalf / (1 + ihalf)
 let tl = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
 alter iptp ac = 0
 alter iptn ac = 0
-let mag = abs(tl)
-let phase = 180 / pi * cph(tl)
-let pm = 0
-let fc = 0
-let k = 0
-while k < length(mag) - 1
-  if mag[k] >= 1 and mag[k+1] < 1
-    let pm = 180 + phase[k] + (phase[k+1] - phase[k]) * (mag[k] - 1) / (mag[k] - mag[k+1])
-    let fc = frequency[k]
-  end
-  let k = k + 1
-end
-let t0 = mag[0]
+let tdb = db(tl)
+let tph = 180 / pi * cph(tl)
+let fc = -1
+let phc = -180
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph when tdb=0 fall=last
+let pm = (fc gt 0) * (180 + phc)
+let t0 = mag(tl[0])
 echo "pm_deg = $&pm"
 echo "pm_trim20_deg = $&pm"
-echo "trim20 common-mode loop gain at 10 kHz $&t0, crossing near $&fc Hz"
+echo "trim20 common-mode loop gain at 10 kHz $&t0, crossing at $&fc Hz"
 
 * trim0 loop
 alter vhig dc = $vs
@@ -136,22 +121,17 @@ let ti = -ihalf / (1 + ihalf)
 let tl = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
 alter iptp ac = 0
 alter iptn ac = 0
-let mag = abs(tl)
-let phase = 180 / pi * cph(tl)
-let pm = 0
-let fc = 0
-let k = 0
-while k < length(mag) - 1
-  if mag[k] >= 1 and mag[k+1] < 1
-    let pm = 180 + phase[k] + (phase[k+1] - phase[k]) * (mag[k] - 1) / (mag[k] - mag[k+1])
-    let fc = frequency[k]
-  end
-  let k = k + 1
-end
-let t0 = mag[0]
+let tdb = db(tl)
+let tph = 180 / pi * cph(tl)
+let fc = -1
+let phc = -180
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph when tdb=0 fall=last
+let pm = (fc gt 0) * (180 + phc)
+let t0 = mag(tl[0])
 echo "pm_deg = $&pm"
 echo "pm_trim0_deg = $&pm"
-echo "trim0 common-mode loop gain at 10 kHz $&t0, crossing near $&fc Hz"
+echo "trim0 common-mode loop gain at 10 kHz $&t0, crossing at $&fc Hz"
 
 .endc
 .end

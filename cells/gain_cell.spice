@@ -38,12 +38,12 @@ xst2pp ap hi t2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.2
 * p feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
 xscfpn ap hib cfp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscfpp ap hi cfp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 295 fF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 400 fF: R_f C_f = R_in C_sum at the 0 dB tap
+xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xscgpn ap hi cgp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscgpp ap hib cgp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 40 fF: bypasses the summing node and the distributed capacitance of the string
-xcgp cgp fbn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* 91 fF: bypasses the summing node and the distributed capacitance of the string
+xcgp cgp fbn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * p servo current into the selected tap
 xsv1pn t1p hi srvp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,12 +86,12 @@ xst2np an hi t2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.2
 * n feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
 xscfnn an hib cfn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscfnp an hi cfn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 295 fF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 400 fF: R_f C_f = R_in C_sum at the 0 dB tap
+xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xscgnn an hi cgn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscgnp an hib cgn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 40 fF: bypasses the summing node and the distributed capacitance of the string
-xcgn cgn fbp sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* 91 fF: bypasses the summing node and the distributed capacitance of the string
+xcgn cgn fbp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * n servo current into the selected tap
 xsv1nn t1n hi srvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,13 +99,4 @@ xsv1np t1n hib srvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2
 xsv2nn t2n hib srvn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsv2np t2n hi srvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
-cwire_ap ap vss 10f
-cwire_an an vss 10f
-cwire_t1p t1p vss 5f
-cwire_t2p t2p vss 5f
-cwire_t1n t1n vss 5f
-cwire_t2n t2n vss 5f
-cwire_outp outp vss 20f
-cwire_outn outn vss 20f
 .ends gain_cell

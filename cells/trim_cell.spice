@@ -52,53 +52,53 @@ xsel15 hi lo3 hh3 vss vss vdd vdd sel15 sky130_fd_sc_hd__and3_1
 xselb15 hi lo3 hh3 vss vss vdd vdd selb15 sky130_fd_sc_hd__nand3_1
 
 * p input resistor, 9659.3 Ohm
-* units of 5 kOhm at w = 2 um, odd lengths for the remainders
-xrpa1 inp spa vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpa2 spa vp00 vss sky130_fd_pr__res_high_po w=2 l=27.44
+* units of 5 kOhm at w = 2.85 um as in gain_cell, one shorter piece for the remainder
+xrpa1 inp spa vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpa2 spa vp00 vss sky130_fd_pr__res_high_po w=2.85 l=39.6
 
 * p vernier, 730 Ohm with 15 steps of 48.7 Ohm
-* 1 kOhm steps across a shunt, so a step is 0.53% of the gain
-xrps vp00 vp15 vss sky130_fd_pr__res_high_po w=6 l=12.88
-xrpv00 vp00 vp01 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv01 vp01 vp02 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv02 vp02 vp03 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv03 vp03 vp04 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv04 vp04 vp05 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv05 vp05 vp06 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv06 vp06 vp07 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv07 vp07 vp08 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv08 vp08 vp09 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv09 vp09 vp10 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv10 vp10 vp11 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv11 vp11 vp12 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv12 vp12 vp13 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv13 vp13 vp14 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrpv14 vp14 vp15 vss sky130_fd_pr__res_high_po w=2 l=4.92
+* 1 kOhm steps at w = 2.85 um across a 767 Ohm shunt at w = 5.73 um, so a step is 0.53% of the gain
+xrps vp00 vp15 vss sky130_fd_pr__res_high_po w=5.73 l=12.24
+xrpv00 vp00 vp01 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv01 vp01 vp02 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv02 vp02 vp03 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv03 vp03 vp04 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv04 vp04 vp05 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv05 vp05 vp06 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv06 vp06 vp07 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv07 vp07 vp08 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv08 vp08 vp09 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv09 vp09 vp10 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv10 vp10 vp11 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv11 vp11 vp12 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv12 vp12 vp13 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv13 vp13 vp14 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrpv14 vp14 vp15 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
 
 * p string to the 0 dB tap, 45088.2 Ohm
-xrpb00 vp15 spb00 vss sky130_fd_pr__res_high_po w=2 l=30.08
-xrpb01 spb00 spb01 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb02 spb01 spb02 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb03 spb02 spb03 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb04 spb03 spb04 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb05 spb04 spb05 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb06 spb05 spb06 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb07 spb06 spb07 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpb08 spb07 up vss sky130_fd_pr__res_high_po w=2 l=29.53
+xrpb00 vp15 spb00 vss sky130_fd_pr__res_high_po w=2.85 l=43.29
+xrpb01 spb00 spb01 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb02 spb01 spb02 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb03 spb02 spb03 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb04 spb03 spb04 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb05 spb04 spb05 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb06 spb05 spb06 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb07 spb06 spb07 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpb08 spb07 up vss sky130_fd_pr__res_high_po w=2.85 l=42.6
 
 * p feedback resistor at 0 dB, 56667.5 Ohm
-xrpc01 up spc01 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc02 spc01 spc02 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc03 spc02 spc03 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc04 spc03 spc04 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc05 spc04 spc05 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc06 spc05 spc06 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc07 spc06 spc07 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc08 spc07 spc08 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc09 spc08 spc09 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc10 spc09 spc10 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc11 spc10 spc11 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrpc12 spc11 fbn vss sky130_fd_pr__res_high_po w=2 l=9.03
+xrpc01 up spc01 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc02 spc01 spc02 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc03 spc02 spc03 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc04 spc03 spc04 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc05 spc04 spc05 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc06 spc05 spc06 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc07 spc06 spc07 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc08 spc07 spc08 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc09 spc08 spc09 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc10 spc09 spc10 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc11 spc10 spc11 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrpc12 spc11 fbn vss sky130_fd_pr__res_high_po w=2.85 l=13.26
 
 * p trim switches, no current flows
 * transmission gates, 32 + 16 um: R_on under 1 kOhm at the 0.83 V summing node, slow, -20 C
@@ -141,61 +141,61 @@ xsupp ap hi up vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 
 * p feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
 xscfpn ap hib cfp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscfpp ap hi cfp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 295 fF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 400 fF: R_f C_f = R_in C_sum at the 0 dB tap
+xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xscgpn ap hi cgp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscgpp ap hib cgp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 88 fF: bypasses the summing node and the distributed capacitance of the string
-xcgp cgp fbn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* 115 fF: bypasses the summing node and the distributed capacitance of the string
+xcgp cgp fbn sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 
 * n input resistor, 9659.3 Ohm
-* units of 5 kOhm at w = 2 um, odd lengths for the remainders
-xrna1 inn sna vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrna2 sna vn00 vss sky130_fd_pr__res_high_po w=2 l=27.44
+* units of 5 kOhm at w = 2.85 um as in gain_cell, one shorter piece for the remainder
+xrna1 inn sna vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrna2 sna vn00 vss sky130_fd_pr__res_high_po w=2.85 l=39.6
 
 * n vernier, 730 Ohm with 15 steps of 48.7 Ohm
-* 1 kOhm steps across a shunt, so a step is 0.53% of the gain
-xrns vn00 vn15 vss sky130_fd_pr__res_high_po w=6 l=12.88
-xrnv00 vn00 vn01 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv01 vn01 vn02 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv02 vn02 vn03 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv03 vn03 vn04 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv04 vn04 vn05 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv05 vn05 vn06 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv06 vn06 vn07 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv07 vn07 vn08 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv08 vn08 vn09 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv09 vn09 vn10 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv10 vn10 vn11 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv11 vn11 vn12 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv12 vn12 vn13 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv13 vn13 vn14 vss sky130_fd_pr__res_high_po w=2 l=4.92
-xrnv14 vn14 vn15 vss sky130_fd_pr__res_high_po w=2 l=4.92
+* 1 kOhm steps at w = 2.85 um across a 767 Ohm shunt at w = 5.73 um, so a step is 0.53% of the gain
+xrns vn00 vn15 vss sky130_fd_pr__res_high_po w=5.73 l=12.24
+xrnv00 vn00 vn01 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv01 vn01 vn02 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv02 vn02 vn03 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv03 vn03 vn04 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv04 vn04 vn05 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv05 vn05 vn06 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv06 vn06 vn07 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv07 vn07 vn08 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv08 vn08 vn09 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv09 vn09 vn10 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv10 vn10 vn11 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv11 vn11 vn12 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv12 vn12 vn13 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv13 vn13 vn14 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
+xrnv14 vn14 vn15 vss sky130_fd_pr__res_high_po w=2.85 l=7.515
 
 * n string to the 0 dB tap, 45088.2 Ohm
-xrnb00 vn15 snb00 vss sky130_fd_pr__res_high_po w=2 l=30.08
-xrnb01 snb00 snb01 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb02 snb01 snb02 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb03 snb02 snb03 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb04 snb03 snb04 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb05 snb04 snb05 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb06 snb05 snb06 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb07 snb06 snb07 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnb08 snb07 un vss sky130_fd_pr__res_high_po w=2 l=29.53
+xrnb00 vn15 snb00 vss sky130_fd_pr__res_high_po w=2.85 l=43.29
+xrnb01 snb00 snb01 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb02 snb01 snb02 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb03 snb02 snb03 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb04 snb03 snb04 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb05 snb04 snb05 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb06 snb05 snb06 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb07 snb06 snb07 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnb08 snb07 un vss sky130_fd_pr__res_high_po w=2.85 l=42.6
 
 * n feedback resistor at 0 dB, 56667.5 Ohm
-xrnc01 un snc01 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc02 snc01 snc02 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc03 snc02 snc03 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc04 snc03 snc04 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc05 snc04 snc05 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc06 snc05 snc06 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc07 snc06 snc07 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc08 snc07 snc08 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc09 snc08 snc09 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc10 snc09 snc10 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc11 snc10 snc11 vss sky130_fd_pr__res_high_po w=2 l=29.53
-xrnc12 snc11 fbp vss sky130_fd_pr__res_high_po w=2 l=9.03
+xrnc01 un snc01 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc02 snc01 snc02 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc03 snc02 snc03 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc04 snc03 snc04 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc05 snc04 snc05 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc06 snc05 snc06 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc07 snc06 snc07 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc08 snc07 snc08 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc09 snc08 snc09 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc10 snc09 snc10 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc11 snc10 snc11 vss sky130_fd_pr__res_high_po w=2.85 l=42.6
+xrnc12 snc11 fbp vss sky130_fd_pr__res_high_po w=2.85 l=13.26
 
 * n trim switches, no current flows
 * transmission gates, 32 + 16 um: R_on under 1 kOhm at the 0.83 V summing node, slow, -20 C
@@ -238,12 +238,12 @@ xsunp an hi un vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 
 * n feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
 xscfnn an hib cfn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscfnp an hi cfn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 295 fF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 400 fF: R_f C_f = R_in C_sum at the 0 dB tap
+xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xscgnn an hi cgn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscgnp an hib cgn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 88 fF: bypasses the summing node and the distributed capacitance of the string
-xcgn cgn fbp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* 115 fF: bypasses the summing node and the distributed capacitance of the string
+xcgn cgn fbp sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 
 * estimated wire loads
 cwire_ap ap vss 20f

@@ -13,14 +13,14 @@ set servo_p {8 0.35}
 
 # capacitors
 set cf_side 14
-set cg_side 6
+set cg_side 6.5
 
 # OTA devices as in cells/ota_fd.spice: total width, length, fingers
 set ota_mb {30 2 3}
 set ota_mb2 {8 2 1}
 set ota_mpq {3 1 1}
 set ota_mt {510 2 51}
-set ota_m1 {80 0.5 16}
+set ota_m1 {200 0.5 40}
 set ota_mcb {8 2 1}
 set ota_mcd {5 0.5 1}
 set ota_mc {40 0.5 4}

@@ -63,17 +63,21 @@ def chain_body(code):
     return body + "\n"
 
 
-def run_chain(code, folder, search):
-    """Simulate the chain at one code and return its settled gain."""
+def simulate(body, folder, preamble=(), netlist_text=None):
+    """Run one deck body after the corner's header and netlist; return the ngspice log's text."""
     os.makedirs(folder, exist_ok=True)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = os.getcwd()
-    body = chain_body(code)
     body = absolute_includes(body, root)
+    netlist_line = ".include %s" % netlist
+    if netlist_text is None:
+        netlist_text = open(netlist).read()
+    else:
+        netlist_line = netlist_text
 
     # gather every text that may use a kit cell
-    texts = [body, open(netlist).read()]
+    texts = [body, netlist_text]
     pending = re.findall(r"^\.include\s+(\S+)", body, re.M)
     while pending:
         with open(pending.pop()) as handle:
@@ -81,10 +85,9 @@ def run_chain(code, folder, search):
         texts.append(text)
         pending += re.findall(r"^\.include\s+(\S+)", text, re.M)
 
-    lines = ["* chain, trim code %d" % code, ".include %s" % header]
-    if search:
-        lines += [".temp %g" % SEARCH_TEMP, ".param vdd=%g" % SEARCH_VDD]
-    lines += [".include %s" % netlist, kit_cells(texts), body]
+    lines = ["* %s" % os.path.basename(folder), ".include %s" % header]
+    lines += list(preamble)
+    lines += [netlist_line, kit_cells(texts), body]
     deck = os.path.join(folder, "chain.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
@@ -97,7 +100,14 @@ def run_chain(code, folder, search):
                                 stderr=subprocess.STDOUT, check=False)
     log_text = open(os.path.join(folder, "ngspice.log")).read()
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
-        raise SimulationError("ngspice failed at code %d, see %s" % (code, folder))
+        raise SimulationError("ngspice failed, see %s" % folder)
+    return log_text
+
+
+def run_chain(code, folder, search):
+    """Simulate the chain at one code and return its settled gain."""
+    preamble = [".temp %g" % SEARCH_TEMP, ".param vdd=%g" % SEARCH_VDD] if search else []
+    simulate(chain_body(code), folder, preamble)
     time, value = measure.read_wrdata(os.path.join(folder, "chain.txt"))
     return measure.record_gain(time, value, FIRST_EDGE, STEP)
 

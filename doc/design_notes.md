@@ -70,6 +70,24 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **The first loop-gain formula returned -(T + 2).** The double-injection form T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a two-pole loop with a known answer (52.55 deg against 52.56 deg).
 
+**Uncascoded first-stage loads held the OTA gain near 51 dB.** At ff_low_hot the loads' gds (2.3e-5 S) set the first stage to a gain of 51, and the second stage gave 7 into about 7 kOhm (an operating-point dump at ff_low_hot on the landed netlist, and stab_gain at ff_hot: 20 dB loop gain 31.7). PMOS cascodes (xm3c, xm4c) biased by a strongly inverted replica diode (xmb3, xmpq), a second stage at L = 1 um in moderate inversion and 120 kOhm of CM sense raise the smallest 10 kHz loop gain to 682 at ff_hot and 506 at fs_low_hot (stab_gain at ff_hot and fs_low_hot).
+
+**With cascoded loads the outputs latched high at ss_cold.** The CMFB diode xmps saw Vds = Vsg (0.7 V) while the cascoded loads saw 0.19 V, so the 1:2 mirror gave only 1.7 and the degenerated error pair could not make up the difference; the outputs sat at 1.56 V and every loop gain read 0.002 (stab_gain and an operating-point dump at ss_cold). The diode now sits under a cascode of the loads' own size and gate bias (xmpsc, xmprc), which restores the ratio (xm3 69.55 uA against xmps 34.71 uA at ss_cold). At fast PMOS and 85 C these two cascodes enter triode by design and are left out of the headroom list.
+
+**Error-amplifier tails at a different L from the reference starved the loads.** Tails at L = 4 um mirrored from an L = 2 um reference carried less than the pair needed, and both cells latched low at ss_cold and fs_low_hot (gain_op at ss_cold and fs_low_hot). Every matched NMOS mirror (xmb0, xmb1, xmb3, xmt1, xme0, xme1, xm7, xm8) now shares L = 2 um.
+
+**The common-mode loop balances two mirrors that see different Vds.** The output CM error is the error tails' current mismatch over the degenerated pair's 1/64 kOhm, and in trim_cell the error tails sit at 0.39 V of Vds against 0.19 V for the main tail, so DIBL gives 4 to 5% more current. trim_cell's output CM read 1.046 V against vcmt = 1.170 V at ss_cold and 0.969 V against 1.148 V at fs_low_hot (operating points at ss_cold and fs_low_hot). A common L of 2 um did not help, because the difference is DIBL. The degeneration went from 60 to 26 kOhm, which the slower loop of the larger C_c allows (CM margin 59.5 deg at ff_hot, stab_cmfb), and the error tails were sized 1.7% under the pair's share: with the final sizes trim_cell's output CM error is -20 to +4 mV at ss_cold and -39 to -16 mV at fs_low_hot, gain_cell's +21 to +25 mV and +2 mV (gain_op).
+
+**The gain_cell tail left its margin in the chain at low common mode.** With the detector common mode at vdd/2 - 0.1 V (0.7 V at ss_cold) and gain_cell at 20 dB, xmt1 kept only 32 mV of Vds - Vdsat (gain_op at ss_cold), because the 80 um input pair needed 0.61 V of Vgs. The pair went to 200 um, deeper in weak inversion, and the least margin of both cells in the chain is now 66 mV, again in xmt1 (gain_op at ss_cold).
+
+**The 20 dB loop margin fell to 43 deg at ff_hot.** The moderately inverted second stage has 1.24 mS instead of 2 mS, so its output pole came down (stab_gain at ff_hot). C_c went to 1.35 pF and the nulling resistor to 1.5 kOhm, a left-half-plane zero above the crossing (stab_gain at ff_hot). Each wider input pair then needed a larger lead capacitor: after the pair went to 200 um, trim20 read 55.1 deg at ff_hot (stab_gain), and lead capacitors of 91 fF in gain_cell and 115 fF in trim_cell give 62.7 deg at ff_hot, 68.5 deg at tt and 76.7 deg at ss_cold (stab_gain).
+
+**The plateau creep at ff_hot came from the offset servo.** On the landed netlists the gain cell's output (node bp) settled with an 80 ns tail while its input (node ap) was flat within 0.02% after 100 ns (chain at ff_hot). With the servo outputs lifted off the taps onto 10 MOhm, the same chain held its plateau within 0.03% from the third sample (chain at ff_hot with the servo cut off), and gain_cell alone settled to 0.01% in 150 ns (a step bench of gain_cell alone at ff_hot).
+
+**The plateau row reads the servo's high-pass droop.** With the new gain cells the held samples at ff_hot fall by a steady 0.10 mV (0.05%) a sample from the fifth sample on (chain at ff_hot), which is the first-order droop of a 1.6 kHz high-pass over 50 ns. Over the five-sample window that alone is 0.10% of the step, so the plateau row (0.102 to 0.127% at tt, ss_cold, ff_hot, fs_low_hot and sf_low_hot) cannot pass by settling alone while the servo corner sits near 1.2 to 1.6 kHz. The settling above the droop line is within 0.06% of the step by the fifth sample.
+
+**gain_op in the whole chain took 30 s an operating point.** With the cells alone and the whole chain in one deck every op needed gmin stepping on both. The bench now drives the chain alone and reads every figure after an ac run, which solves the operating point once.
+
 ## Offset servo
 
 **The high-pass response peaked by 1.1 dB.** With the averager's pole at 8.6 kHz and the loop crossing near 1.5 kHz, the closed loop is second order, and the ac bench showed 1.08 to 1.14 dB of peaking near 5 kHz at every corner. A resistor in series with each C_int puts a zero on the averager's pole. It is drawn from the averager's own resistor type and the same MIM, so R_z C_int tracks 2 R_arm C_av over corners. The peaking fell to under 0.001 dB, and f_hp is 1.35 to 1.81 kHz. With R_z in place the midband response showed a bump of about +1.2% near 100 kHz, whose cause is the next entry.
