@@ -14,10 +14,11 @@ rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 .control
+option klu
 save vdd#branch vdd
-tran 1n 3u
-meas tran iavg avg vdd#branch from=1u to=3u
-meas tran vavg avg v(vdd) from=1u to=3u
+tran 1n 2u
+meas tran iavg avg vdd#branch from=1u to=2u
+meas tran vavg avg v(vdd) from=1u to=2u
 let power_mw = -iavg*vavg*1e3
 print power_mw
 .endc

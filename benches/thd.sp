@@ -2,7 +2,8 @@ distortion at 0.8 Vpp differential, 1 MHz
 .param gaincode=3
 .param trimcode=8
 .param boosted=0
-.param amplitude=0.4m
+* 2.5% above the nominal 0.4 mV peak, so the output swing reaches 0.8 Vpp at a gain of 976
+.param amplitude=0.41m
 .include benches/harness.spice
 .include benches/pins.spice
 

@@ -111,8 +111,8 @@ shows it, or is listed where its part is not built.
        a side into C_int beyond about 40 mV of averaged offset, and adds no gm near balance. C_int
        moves 200 mV in 49 us at tt and 76 us at ss_cold (servo_block bench).
      - settle bench (``make settle``): gain 00 to 11 with 4 mV of input offset and a full-scale
-       chopped step, 4096-cycle boost. Recorded at tt on commit a64de08, whose cells are the present ones: 3.7 mV of output offset at
-       the end of boost, 3.8 mV 10 us later, against 20 mV. It runs for about 70 minutes, so its row
+       chopped step, 4096-cycle boost. Recorded at tt on commit a64de08, with the servo of that commit: 3.7 mV of output offset at
+       the end of boost, 3.8 mV 10 us later, against 20 mV. It has not been run on the present servo. It runs for about 70 minutes, so its row
        comes with the control logic and the model, and it is listed as open.
    * - S3
      - Powered up at code 00 from discharged nodes at 1.6 V, slow, -20 C, the differential cells can
@@ -122,5 +122,111 @@ shows it, or is listed where its part is not built.
        stage on.
      - startup bench: the whole chain powered by a 10 us ramp from discharged nodes at code 00, its
        cells' output common modes compared after 1 ms with the operating point, at three corners (row
-       ``startup``). The same bench shows that the servo's integrator common mode is still rising
-       after 1 ms, which is listed as open.
+       ``startup``). The integrator's own start-up is case A3 of the third reading.
+
+Third reading
+-------------
+
+A third reading looked at the landed chain's netlists and at runs beyond its three corners. Each case
+was shown by a run or by the netlist's values, and each was mended at its cause. Cases I1 to I3 come
+from an independent reading of the two changes that touched the plan (the servo's current levels and
+start-up aid, and the input cell's cascoded load); it had no part in either change. Figures name the
+bench and corner that made them; the rows are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At ff_hot the 20 dB loop gain was 32 in gain_cell, 61 in trim_cell and 60 (35.6 dB) in the input
+       cell, so the untrimmed chain read 953.4, and at fs, 1.6 V, 85 C ota_fd's loads kept 286 mV of Vds.
+     - blocks ``chain``
+     - Cascoded first-stage loads in ota_fd and ota_se, each with a fixed cascode bias; ota_fd's second
+       stage at L = 1 um and a 120 kOhm CM sense; ota_se's second stage at 400 uA. Least 10 kHz loop
+       gain: 506 in the gain cells (stab_gain, fs, 1.6 V, 85 C), 304 in the input cell (stab_input,
+       same corner).
+     - rows ``loop_gain`` and ``loop_gain_input``; ``chain`` at three corners.
+   * - A2
+     - Magic's res_high_po generators draw only the kit's widths, and the MIM generator stops at 30 x 30 um,
+       while the cells used 1, 2 and 6 um resistors and larger capacitors.
+     - blocks the layout
+     - Every res_high_po at 0.35, 0.69, 1.41, 2.85 or 5.73 um, every MIM an array of units of at most
+       30 x 30 um, in the schematics too.
+     - LVS of the drawn gain_cell (signoff/gain_cell.toml); the other cells by their netlists.
+   * - A3
+     - The integrator's common mode was charged by the gm1 tail alone: about 24 ms from a discharged
+       start at code 11, 7 ms in boost.
+     - blocks power-up at 60 dB
+     - A common-mode slew aid, on only in boost, charges both plates by up to 260 nA until the common
+       mode is within a few mV of its operating point; no new pin.
+     - rows ``startup_servo`` and ``startup_offset`` (startup bench, codes 00 and 11, 4 mV of input offset).
+   * - A4
+     - ota_se's cascode bias copied the load current, so it had a zero-current state: forced off with the
+       supply up, it left the outputs 87 mV off after 30 us at ss_cold (13.6 ms to escape).
+     - blocks start-up
+     - Both cascode gates on fixed legs from the reference.
+     - row ``startup_input`` (ramp and forced-off cases).
+   * - A5
+     - At ff_hot +14 mV at the input gave 49 mV at the output and +16 mV saturated the servo.
+     - erodes ``yield_offset``
+     - gm2's degeneration from 2 x 79 to 2 x 45 kOhm and its tails from 4 to 6 uA, C_int from 20 to
+       30 pF a side to keep the corner.
+     - row ``servo_range`` at +/-16 mV.
+   * - A6
+     - A +1.2% midband bump near 100 kHz, where mismatch_ac reads the gain.
+     - margin at risk
+     - Cause: gm1's drain-gate transcapacitance, which R_z turns into loop gain at -180 deg. A 10 fF
+       MIM from each averager output to the far integrator node cancels it. The response is flat
+       within 0.1% from 34 to 407 kHz at every corner that was run (ac), so the read at 100 kHz stays.
+     - ac (``flat_lo_khz``, ``flat_hi_khz``); ``yield_gain``.
+   * - A7
+     - At 1.6 V, 85 C with fast PMOS an LVT mirror of the servo leaked 0.51 nA against 0.41 nA in each
+       gm1 device, and servo_range gave 292 mV.
+     - blocks the servo
+     - Code legs summed into a diode at ten gm1 tails, a common-mode amplifier at ten tails, its mirror
+       at w/l = 1/20. Least current over leakage 17 at fs, 1.6 V, 85 C (servo_block).
+     - row ``servo_leakage``.
+   * - A8
+     - gain_cell's tail and CM error tail left saturation in the chain at 1.6 V, slow, -20 C with the
+       input common mode 0.1 V low, while gain_op drove gain_cell alone.
+     - misses ``headroom_gain``
+     - gain_op reads both gain cells in the whole chain at vdd/2 +/- 0.1 V and every gain code; ota_fd's
+       pair is wider (weak inversion) and its mirrors at L = 2 um.
+     - row ``headroom_gain``; ``headroom_input`` reads the input cell in the whole chain too.
+   * - A9
+     - headroom_gain passed by 1.5 mV and thd drove 0.787 Vpp at ss_cold.
+     - margin at risk
+     - Wider CM error tails (least gain-cell margin 66 mV at ss_cold, gain_op); thd input raised by 2.5%.
+     - ``headroom_gain``; the thd bench drives 2.5% more input, and row ``thd_swing`` holds its swing to 0.8 Vpp.
+   * - A10
+     - The held output crept by 0.75% from the third to the eighth sample at ff_hot.
+     - margin at risk
+     - Cause: the servo's current into the taps (flat within 0.03% with the servo cut off); gone with
+       the reworked servo. The servo's own high-pass droop still tilts the last five samples by about
+       0.1% of the step.
+     - row ``plateau``, on signoff/pending with doc/attempts/plateau.md.
+   * - I1
+     - The servo's common-mode slew aid turns off about 6 mV below balance, inside the common-mode
+       loop's own mismatch (about 9 mV sigma), so in about one part in four it stays on through boost
+       and its 12% mirror mismatch puts about 5 mV on the output at code 11.
+     - margin at risk
+     - None yet: the aid should turn on from the common-mode amplifier's saturation, and a 30-seed boost
+       start-up should show it.
+     - listed with the settle row on signoff/pending.
+   * - I2
+     - ota_se's cascode-bias diode (0.78/1 um) set the load mirror's Vsd with 12 mV of threshold sigma
+       against 7 mV of headroom margin.
+     - margin at risk
+     - A stack of four 4/1 um units, 16 um2 of gate; least margin 58 mV (input_op, ss_cold).
+     - ``headroom_input`` (corners, not mismatch).
+   * - I3
+     - Two instances of servo_core were both named xmrd.
+     - margin at risk
+     - The slew aid's diode renamed xmur.
+     - the netlist.
+

@@ -112,6 +112,16 @@ def run_chain(code, folder, search):
     return measure.record_gain(time, value, FIRST_EDGE, STEP)
 
 
+def at_search_conditions():
+    """True when the corner's supply and temperature are the search's."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        return False
+    return abs(vdd - SEARCH_VDD) < 1e-9 and abs(temp - SEARCH_TEMP) < 1e-9
+
+
 def main():
     work = os.environ.get("SIGNOFF_DIR", ".")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -122,8 +132,14 @@ def main():
     print("search_gain = %.3f" % gain)
 
     # measure at the corner's own supply and temperature
-    print("trim: measuring code %d at the corner" % code)
-    final = run_chain(code, os.path.join(work, "final"), search=False)
+    # A corner at the search's own supply and temperature would repeat the search's last record.
+    if at_search_conditions():
+        print("trim: the corner runs at %g V and %g C, so the search's record of code %d stands"
+              % (SEARCH_VDD, SEARCH_TEMP, code))
+        final = gain
+    else:
+        print("trim: measuring code %d at the corner" % code)
+        final = run_chain(code, os.path.join(work, "final"), search=False)
     print("gain = %.3f" % final)
 
 

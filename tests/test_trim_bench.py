@@ -126,3 +126,28 @@ def test_main_searches_then_measures_at_the_corner(monkeypatch, capsys):
     assert all(search for _, search in calls[:-1])
     assert calls[-1] == (8, False)
     assert "gain = 995.000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("vdd, temp, measured", [("1.8", "27", False), ("1.6", "27", True),
+                                                  ("1.8", "-20", True), ("1.95", "85", True)])
+def test_final_record_only_away_from_the_search_conditions(monkeypatch, capsys, vdd, temp, measured):
+    calls = []
+
+    def run_chain(code, folder, search):
+        calls.append((code, search))
+        return 1000.0 + 3.0 * (code - 8) - (5.0 if not search else 0.0)
+
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setattr(trim_bench, "run_chain", run_chain)
+    trim_bench.main()
+    assert (calls[-1] == (8, False)) == measured
+    assert ("gain = 995.000" if measured else "gain = 1000.000") in capsys.readouterr().out
+
+
+def test_garbled_corner_conditions_measure_again(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "one point eight")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert not trim_bench.at_search_conditions()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert not trim_bench.at_search_conditions()

@@ -84,15 +84,26 @@ The noise row is an estimate from `.noise` with the sampling switch held closed,
 
 ## Using it
 
-The project needs ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, and the sign-off
-command `signoff`, which runs the benches at the corners of signoff/readout.limits.toml and holds each
-figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with
+NumPy, and the sign-off command `signoff`, which runs the benches at the corners of the locked limits
+files and holds each figure to the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in
+signoff/pending.
+
+There are two configurations. signoff/gain_cell.toml judges the drawn gain_cell alone: DRC, LVS,
+C-only extraction and its loop bench (stab_cell) on the extracted netlist. signoff/readout.toml holds
+every row of the chain, and every bench that contains gain_cell simulates its extracted netlist. The
+one exception is gain_op, which reads devices by name for the headroom and switch-resistance rows:
+it runs the whole chain with gain_cell's schematic, which has the same operating point as its C-only
+extraction.
 
 | Command | What it does |
 |---|---|
 | `make` | simulates the whole chain at the typical corner and prints its 60 dB gain |
 | `make test` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws gain_cell from layout/gain_cell.tcl into build/gds/gain_cell.gds |
+| `make doc/gain_cell_layout.png` | writes the layout picture with layout/plot.py (KLayout's Python module, `PYTHON_EXE`) |
+| `make crossed` | each block's shortest benches at the crossed corners of corners/crossed.toml, outside CI |
 | `make settle` | the 220 us gain-change transient of the settle bench at tt (about an hour) |
 | `python3 tools/results.py` | rewrites the results table above from the last `signoff run` |
 
@@ -103,11 +114,13 @@ Both `make` and `make test` install the Python packages they use. `bash .ci/run`
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
+| layout/ | the Magic script that draws gain_cell, and the script of its picture |
+| corners/ | the crossed corners, a configuration that only `make crossed` uses |
 | benches/ | one ngspice deck an analysis, named after the figures it prints |
-| readout/ | the held-sample gain measurement, the trim search and the trim bench |
+| readout/ | the held-sample gain measurement, the trim search, the trim bench and the schematic op bench |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements and the trim search, and the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the recorded attempts and the layout picture |
 | tools/ | the generators of the results table and of the gain_op bench |
 
-Two benches carry no row, so `signoff run` leaves them out: servo_block prints the servo's design figures (tails, gm1 and the predicted high-pass corner at each code, gm2, range and boost slew), and settle is the long gain-change transient behind `make settle`.
+One bench carries no row, so `signoff run` leaves it out: settle, the long gain-change transient behind `make settle`. servo_block prints the servo's design figures (tails, gm1 and the predicted high-pass corner at each code, gm2, range, boost slew, and each servo node's current against the off-state leakage on it) and holds the leakage row.
