@@ -4,6 +4,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 CROSSED := ff_low_hot,ss_high_cold,sf_low_cold,sf_high_hot,sf_low_hot,fs_low_cold,fs_high_hot,fs_low_hot,ss_rlow_clow,ff_rhigh_chigh
+JOBS ?= 4
 CROSSED_BENCHES := stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -47,7 +48,7 @@ test: unit signoff
 
 # each block's shortest benches at the crossed corners, outside CI
 crossed: deps build/gds/gain_cell.gds
-	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 4 --out build/crossed | tee build/crossed.log
+	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log
 
 # gain change 00 to 11 with 4 mV of input offset, too long for CI
 settle: deps

@@ -18,7 +18,7 @@ rsn sn inn 2.5k
 
 .control
 save outp outn
-tran 0.25n 6.05u
+tran 1n 6.05u
 let vout = v(outp)-v(outn)
 wrdata thd.txt vout
 .endc

@@ -33,8 +33,10 @@ def main():
                             check=False).stdout.strip() or "an uncommitted tree"
     text = "\n".join([
         BEGIN,
-        "From `signoff run signoff/readout.toml` of %s on commit %s (verdict %s). Every row is on "
-        "the schematic until gain_cell is drawn, and rows printed as missed are on signoff/pending."
+        "From `signoff run signoff/readout.toml` of %s on commit %s (verdict %s). Every row whose "
+        "bench contains gain_cell simulates its extracted netlist, except headroom_gain and ron_taps, "
+        "which read its devices on the schematic; the other cells are not drawn, so the status "
+        "column says schematic. Rows printed as missed are on signoff/pending."
         % (stamp, commit, verdict),
         "",
         table,
