@@ -58,23 +58,30 @@ def chopped_levels(samples, per_half=10, window=WINDOW, high_first=True):
     return (first, second) if high_first else (second, first)
 
 
-def step_gain(high, low, step, spread_limit=SPREAD_LIMIT, gain_range=GAIN_RANGE):
-    """Gain from the two chopped levels; refuse a garbled measurement."""
+def _levels(high, low, least=1):
+    """Both levels as arrays and their difference; refuse short, unfinite or swapped levels."""
     high = numpy.asarray(high, dtype=float)
     low = numpy.asarray(low, dtype=float)
-    if high.size == 0 or low.size == 0:
-        raise MeasurementError("a level is missing")
+    if high.size < least or low.size < least:
+        raise MeasurementError("a level is missing" if least == 1 else
+                               "a level has fewer than %d positions" % least)
     if not (numpy.all(numpy.isfinite(high)) and numpy.all(numpy.isfinite(low))):
         raise MeasurementError("a level is not finite")
-    if not (math.isfinite(step) and step > 0):
-        raise MeasurementError("input step must be positive and finite")
-
-    # check phase, then flatness within each level
     amplitude = high.mean() - low.mean()
     if amplitude <= 0:
         raise MeasurementError(
             "high level %.4g V is not above low level %.4g V in the expected phase"
             % (high.mean(), low.mean()))
+    return high, low, amplitude
+
+
+def step_gain(high, low, step, spread_limit=SPREAD_LIMIT, gain_range=GAIN_RANGE):
+    """Gain from the two chopped levels; refuse a garbled measurement."""
+    if not (math.isfinite(step) and step > 0):
+        raise MeasurementError("input step must be positive and finite")
+    high, low, amplitude = _levels(high, low)
+
+    # flatness within each level
     for name, level in (("high", high), ("low", low)):
         spread = level.max() - level.min()
         if spread > spread_limit * amplitude:
@@ -90,19 +97,8 @@ def step_gain(high, low, step, spread_limit=SPREAD_LIMIT, gain_range=GAIN_RANGE)
 
 def plateau_spread(high, low):
     """Largest spread of the window positions of either level, in percent of the step."""
-    high = numpy.asarray(high, dtype=float)
-    low = numpy.asarray(low, dtype=float)
-    if high.size < 2 or low.size < 2:
-        raise MeasurementError("a level has fewer than two positions")
-    if not (numpy.all(numpy.isfinite(high)) and numpy.all(numpy.isfinite(low))):
-        raise MeasurementError("a level is not finite")
-    amplitude = high.mean() - low.mean()
-    if amplitude <= 0:
-        raise MeasurementError(
-            "high level %.4g V is not above low level %.4g V in the expected phase"
-            % (high.mean(), low.mean()))
-    spread = max(numpy.ptp(high), numpy.ptp(low))
-    return 100.0 * spread / amplitude
+    high, low, amplitude = _levels(high, low, least=2)
+    return 100.0 * max(numpy.ptp(high), numpy.ptp(low)) / amplitude
 
 
 def record_gain(time, value, first_edge, step, per_half=10, window=WINDOW,
