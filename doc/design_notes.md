@@ -131,3 +131,28 @@ Each entry is a design failure met while the chain was brought up, with its caus
 **The schematic's estimated wire loads stopped LVS.** cells/gain_cell.spice held eight cwire_* capacitors, and signoff's LVS refuses ideal elements ("the schematic holds ideal elements, which can't be drawn", first `signoff run signoff/gain_cell.toml`). With them gone, the same layout and configuration pass DRC, LVS, extraction, stab_cell and the fault (run on a copy of the schematic without them). The lines were deleted from the schematic, since the cell is drawn.
 
 **gain_op cannot run on the extracted cell.** With the layout key in a scratch copy of signoff/readout.toml, gain_op at tt stopped on 720 errors such as "no such device or model name m.xdut.xgain.xst2pn...", because the extracted netlist renumbers the devices whose Vds, Vdsat and gds the bench reads. The headroom and tap-resistance rows of gain_cell need the schematic (or probes on nets), so that bench keeps gain_cell's schematic while the chain rows run on the layout.
+
+## Crossed corners
+
+Each block's shortest benches were run once, outside CI, at the crossings that the specification's ranges allow (`make crossed JOBS=7` on commit 35331c4, gain_cell extracted, 20 minutes on 8 cores). The table gives the worst figure of each row at each crossing; bold marks a miss. Every miss is on signoff/pending, under a key that names the crossed corners.
+
+| Row (limit) | ff 1.6 V 85 C | ss 1.95 V -20 C | sf 1.6 V -20 C | sf 1.95 V 85 C | sf 1.6 V 85 C | fs 1.6 V -20 C | fs 1.95 V 85 C | fs 1.6 V 85 C | ss 1.6 V -20 C, R and C low | ff 1.95 V 85 C, R and C high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pm_input (at least 55) | 76.5 | 68.0 | 75.3 | 77.6 | 79.6 | 68.5 | 72.0 | 73.0 | 72.0 | 68.6 |
+| pm_gain (at least 55) | 67.3 | 69.0 | 71.6 | 69.1 | 68.3 | 67.3 | 65.3 | 64.6 | 63.0 | 73.4 |
+| pm_cmfb (at least 55) | 63.2 | 68.9 | 69.0 | 66.6 | 66.1 | 65.3 | 60.3 | 58.7 | 62.6 | 68.7 |
+| headroom_input (at least 50) | **-6.62** | 64.2 | **31.6** | 63.7 | **25.5** | 59.3 | **-8.47** | **-23.9** | 57.7 | 60.7 |
+| headroom_gain (at least 50) | **-1.26** | 102.2 | 68.0 | 113.6 | **44.1** | 56.2 | 84.9 | **-28.0** | 65.1 | 103.8 |
+| headroom_output (at least 0.95) | 0.988 | 0.992 | 0.985 | 0.992 | 0.987 | 0.985 | 0.992 | 0.986 | 0.952 | 0.996 |
+| ron_taps (at most 1000) | 241.1 | 191.6 | 496.0 | 126.4 | 339.2 | 504.3 | 148.4 | 305.5 | 759.4 | 111.8 |
+| servo_range (at most 20) | 3.68 | 2.91 | 3.12 | 2.95 | 3.24 | 3.2 | 2.99 | 3.76 | 3.4 | 2.96 |
+| startup (at most 50) | 0.00516 | 0.00375 | 0.0151 | 0.00354 | 0.00796 | 0.00565 | 0.00324 | 0.00585 | 0.00763 | 0.00463 |
+| startup_servo (at most 50) | 17.6 | 11.7 | 13.2 | 19.3 | 19.3 | 11.4 | 17.3 | 15.5 | 10.7 | 20.7 |
+| startup_offset (at most 20) | 0.579 | 0.643 | 0.733 | 0.606 | 0.662 | 0.724 | 0.492 | 0.428 | 0.726 | 0.54 |
+| pm_servo (at least 55) | 90.7 | 90.5 | **no crossing** | 90.7 | 90.7 | 90.5 | 90.7 | 90.7 | 90.5 | 90.7 |
+| servo_leakage (at least 10) | 21.1 | 57.5 | 63.7 | 21.1 | 19.6 | 67.4 | 19.1 | 17.0 | 65.7 | 22.6 |
+| loop_gain (at least 300) | 671.0 | 1098 | 870.5 | 908.6 | 763.4 | 965.2 | 529.9 | 495.8 | 885.8 | 769.4 |
+| loop_gain_input (at least 300) | 397.9 | 658.9 | 510.2 | 519.0 | 420.1 | 593.1 | 313.7 | 305.2 | 593.1 | 423.1 |
+| startup_input (at most 10) | 0.000834 | 0.00428 | 0.00333 | 0.00172 | 0.00105 | 0.000499 | 0.000267 | 0.000271 | 0.00105 | 0.00368 |
+
+The input cell loses headroom at 1.6 V and 85 C in its fixed cascode-bias leg (xmpb) and in the diode-side load cascode, whose Vsd is the mirror's Vsg less the mirror's Vsd, and at sf and 1.6 V in its pair cascodes. The gain cells lose it at fs and ff, 1.6 V and 85 C. The servo's common-mode loop shows no crossing at sf, 1.6 V, -20 C, with a loop gain of 8e-11 at 0.1 Hz, although the same corner's start-up run brings the integrator within 13 mV of its operating point. None of these is mended yet. The output stage's least margin sits at ss with low resistors (0.952), as the output stage's entry above describes.
