@@ -17,11 +17,11 @@ set cg_side 6.5
 
 # OTA devices as in cells/ota_fd.spice: total width, length, fingers
 set ota_mb {30 2 3}
-set ota_mb2 {8 2 1}
+set ota_mb2 {16 1 2}
 set ota_mpq {3 1 1}
 set ota_mt {510 2 51}
 set ota_m1 {200 0.5 40}
-set ota_mcb {8 2 1}
+set ota_mcb {16 1 2}
 set ota_mcd {5 0.5 1}
 set ota_mc {40 0.5 4}
 set ota_m3 {320 1 32}
