@@ -16,6 +16,7 @@ rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 .control
+option klu
 save outp outn
 ac dec 20 10 100meg
 let g = abs(v(outp)-v(outn))

@@ -11,6 +11,7 @@ rsp cmi inp 2.5k
 rsn cmi inn 2.5k
 
 .control
+option klu
 set num_threads=1
 let hr_min = 1e6
 

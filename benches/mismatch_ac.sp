@@ -16,6 +16,7 @@ rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 .control
+option klu
 save outp outn
 ac lin 1 100k 100k
 let gain = abs(v(outp)-v(outn))

@@ -13,6 +13,7 @@ rsp cmi inp 2.5k
 rsn cmi inn 2.5k
 
 .control
+option klu
 save outp outn sfp sfn
 op
 let offset_mv = abs(v(outp)-v(outn))*1e3

@@ -92,6 +92,7 @@ vl_ncode3_1 c_ncode3 d_ncode3_1 0
 xoff_ncode3_1 d_ncode3_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
+option klu
 set num_threads=1
 save all @m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmc6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmc8.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmns.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmtd.msky130_fd_pr__pfet_01v8[id]
 let pi = 3.14159265

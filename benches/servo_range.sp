@@ -16,6 +16,7 @@ rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 .control
+option klu
 save outp outn
 op
 let offset_plus_mv = (v(outp)-v(outn))*1e3

@@ -37,6 +37,7 @@ vcal cal 0 dc 0 ac 1
 xccal cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=18
 
 .control
+option klu
 set num_threads=1
 let pi = 3.14159265
 

@@ -22,6 +22,7 @@ rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 .control
+option klu
 save outp outn
 tran 1n 219.8u
 let vout = v(outp)-v(outn)

@@ -11,6 +11,7 @@ Drawn gain cell loop margins, differential and common mode, both gain settings
 .include benches/gain_loops.spice
 
 .control
+option klu
 set num_threads=1
 op
 let vsup = v(vdd)
@@ -25,13 +26,13 @@ alter vhig dc = $vs
 alter vhibg dc = 0
 alter vpgp ac = 1
 alter vpgn ac = -1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(gp) - v(gn)) / (v(gfp) - v(gfn))
 alter vpgp ac = 0
 alter vpgn ac = 0
 alter ipgp ac = 1
 alter ipgn ac = -1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vpgp) - i(vpgn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -55,13 +56,13 @@ alter vhig dc = 0
 alter vhibg dc = $vs
 alter vpgp ac = 1
 alter vpgn ac = -1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(gp) - v(gn)) / (v(gfp) - v(gfn))
 alter vpgp ac = 0
 alter vpgn ac = 0
 alter ipgp ac = 1
 alter ipgn ac = -1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vpgp) - i(vpgn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
@@ -85,13 +86,13 @@ alter vhig dc = $vs
 alter vhibg dc = 0
 alter vpgp ac = 1
 alter vpgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(gp) + v(gn)) / (v(gfp) + v(gfn))
 alter vpgp ac = 0
 alter vpgn ac = 0
 alter ipgp ac = 1
 alter ipgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vpgp) + i(vpgn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
@@ -115,13 +116,13 @@ alter vhig dc = 0
 alter vhibg dc = $vs
 alter vpgp ac = 1
 alter vpgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(gp) + v(gn)) / (v(gfp) + v(gfn))
 alter vpgp ac = 0
 alter vpgn ac = 0
 alter ipgp ac = 1
 alter ipgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vpgp) + i(vpgn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)

@@ -4,6 +4,7 @@ gain cells common-mode loop margins
 .include benches/gain_loops.spice
 
 .control
+option klu
 set num_threads=1
 op
 let vsup = v(vdd)
@@ -16,13 +17,13 @@ alter vhit dc = $vs
 alter vhibt dc = 0
 alter vpgp ac = 1
 alter vpgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(gp) + v(gn)) / (v(gfp) + v(gfn))
 alter vpgp ac = 0
 alter vpgn ac = 0
 alter ipgp ac = 1
 alter ipgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vpgp) + i(vpgn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -47,13 +48,13 @@ alter vhit dc = $vs
 alter vhibt dc = 0
 alter vpgp ac = 1
 alter vpgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(gp) + v(gn)) / (v(gfp) + v(gfn))
 alter vpgp ac = 0
 alter vpgn ac = 0
 alter ipgp ac = 1
 alter ipgn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vpgp) + i(vpgn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
@@ -78,13 +79,13 @@ alter vhit dc = $vs
 alter vhibt dc = 0
 alter vptp ac = 1
 alter vptn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(tp) + v(tn)) / (v(tfp) + v(tfn))
 alter vptp ac = 0
 alter vptn ac = 0
 alter iptp ac = 1
 alter iptn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vptp) + i(vptn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
@@ -109,13 +110,13 @@ alter vhit dc = 0
 alter vhibt dc = $vs
 alter vptp ac = 1
 alter vptn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let tv = -(v(tp) + v(tn)) / (v(tfp) + v(tfn))
 alter vptp ac = 0
 alter vptn ac = 0
 alter iptp ac = 1
 alter iptn ac = 1
-ac dec 40 10k 3g
+ac dec 20 10k 3g
 let ihalf = (i(vptp) + i(vptn)) / 2
 let ti = -ihalf / (1 + ihalf)
 let tl = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)

@@ -36,29 +36,30 @@ xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .control
+option klu
 set num_threads=1
 
 * differential loop: voltage run, then current run
 alter @vtp[acmag]=1
 alter @vtnd[acmag]=1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 alter @vtp[acmag]=0
 alter @vtnd[acmag]=0
 alter @itp[acmag]=1
 alter @itnd[acmag]=1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 alter @itp[acmag]=0
 alter @itnd[acmag]=0
 
 * common-mode loop
 alter @vtp[acmag]=1
 alter @vtnc[acmag]=1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 alter @vtp[acmag]=0
 alter @vtnc[acmag]=0
 alter @itp[acmag]=1
 alter @itnc[acmag]=1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 
 * combine the two runs of each loop on the p side
 let tv_dm = -ac1.v(odp)/ac1.v(outp)

@@ -32,6 +32,7 @@ vprb cmfb cmld dc 0 ac 0
 iprb 0 cmld dc 0 ac 0
 
 .control
+option klu
 set num_threads=1
 
 * gain code 11 and 00, boost off and on

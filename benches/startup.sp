@@ -36,6 +36,7 @@ xdclk 0 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 xdut vdd 0 inp inn outp outn clk ibias gain0 gain1 trim0 trim1 trim2 trim3 boost readout
 
 .control
+option klu
 save outp outn xdut.bp xdut.bn xdut.cp xdut.cn xdut.xservo.xcore.intp xdut.xservo.xcore.intn
 
 foreach code 00 11

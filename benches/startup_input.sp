@@ -21,6 +21,7 @@ xrlp outp vload 0 sky130_fd_pr__res_high_po w=2.85 l=88.5
 xrln outn vload 0 sky130_fd_pr__res_high_po w=2.85 l=88.5
 
 .control
+option klu
 set num_threads=1
 save outp outn vdd xdut.xotap.vcas xdut.xotan.vcas
 

@@ -10,15 +10,17 @@ distortion at 0.8 Vpp differential, 1 MHz
 * 20 MHz clock, phase-locked to the tone
 vclk clkx 0 pulse({vdd} 0 5n 2n 2n 23n 50n)
 
-* detector, 1 MHz tone from 1 us on
-vsp sp cmi sin(0 {amplitude/2} 1meg 1u)
+* detector, 1 MHz tone from 0.1 us on
+vsp sp cmi sin(0 {amplitude/2} 1meg 0.1u)
 esn sn cmi sp cmi -1
 rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 .control
+option klu
 save outp outn
-tran 1n 6.05u
+* 2 ns steps, as the chain bench
+tran 2n 5.15u
 let vout = v(outp)-v(outn)
 wrdata thd.txt vout
 .endc

@@ -7,8 +7,8 @@ sys.path.insert(0, os.getcwd())
 
 from readout import measure, spectrum  # noqa: E402
 
-# four periods of 1 MHz from the rising clock edge after 2 us
-FIRST_EDGE = 2.005e-6
+# four periods of 1 MHz from the rising clock edge after 1.1 us, one period after the tone starts
+FIRST_EDGE = 1.105e-6
 CYCLES = 4
 PER_CYCLE = 20
 

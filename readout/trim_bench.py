@@ -8,8 +8,8 @@ import sys
 from readout import measure, trim
 
 CHAIN_DECK = "benches/chain.sp"
-# first rising clock edge of the chain bench's second chop period, and its input step
-FIRST_EDGE = 2.005e-6
+# first rising clock edge of the chain bench's chop, and its input step
+FIRST_EDGE = 0.105e-6
 STEP = 0.4e-3
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27

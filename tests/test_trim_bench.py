@@ -45,7 +45,7 @@ def test_chain_body_without_code_raises(tmp_path, monkeypatch):
         trim_bench.chain_body(13)
 
 
-def held_record(gain, first_high=1.0e-6, periods=5, step=trim_bench.STEP):
+def held_record(gain, first_high=trim_bench.FIRST_EDGE - 5e-9, periods=5, step=trim_bench.STEP):
     """Sampled-and-held output of the chain bench for a known gain.
 
     The chop starts high at first_high; the sampler tracks while clk is high, from 6 ns after each

@@ -96,7 +96,7 @@ def trim_pins(code):
 
 
 def control():
-    lines = [".control", "set num_threads=1", "op", "let vsup = v(vdd)", 'set vs = "$&vsup"',
+    lines = [".control", "option klu", "set num_threads=1", "op", "let vsup = v(vdd)", 'set vs = "$&vsup"',
              "let cm = vsup / 2", 'set cm_mid = "$&cm"',
              "let cm = vsup / 2 - 0.1", 'set cm_lo = "$&cm"', "let cm = vsup / 2 + 0.1", 'set cm_hi = "$&cm"',
              'set headroom_s = "10"', 'set ron_s = "0"', 'set widest = "none"', 'set weakest = "none"', ""]
