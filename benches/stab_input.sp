@@ -30,8 +30,8 @@ itnc 0 odn dc 0 ac 0
 
 * next stage: 10 kOhm to a virtual ground at mid-supply and 0.2 pF a side
 vload vload 0 {vdd/2}
-xrlp outp vload 0 sky130_fd_pr__res_high_po w=2 l=60.3
-xrln outn vload 0 sky130_fd_pr__res_high_po w=2 l=60.3
+xrlp outp vload 0 sky130_fd_pr__res_high_po w=2.85 l=88.5
+xrln outn vload 0 sky130_fd_pr__res_high_po w=2.85 l=88.5
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
