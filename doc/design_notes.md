@@ -42,6 +42,12 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **The cascode bias had a zero-current state.** xmpb copied the load current into the cascode-bias diode, so with the pair off the bias stayed off. The startup_input bench, run on that circuit at ss_cold, left the outputs 87 mV from their operating point with the cascode gate at 0.26 V after 30 us. Both cascode gates now hang on fixed legs from the reference, and the same bench leaves under 0.01 mV at tt, ss_cold and ff_hot.
 
+**The cascode-bias source left saturation at 1.6 V and 85 C.** At the high input common mode the cascode gate sits near 1.24 V, and xmpb (2/1.2 at 5 uA, Vdsat 0.39 V at fs) kept -23.9 mV at fs, 1.6 V, 85 C and -6.6 mV at ff, 1.6 V, 85 C (input_op at the crossed corners). xmpb and its reference are now 16/1, and xmpb keeps 223 mV at fs, 1.6 V, 85 C (input_op).
+
+**The diode-side load cascode had no Vsd at fs and 85 C.** In the low-voltage cascode mirror the two devices share the mirror's Vsg, and at fs and 85 C the LVT PMOS threshold is near 0.2 V, so that Vsg (0.49 V) fell short of both Vdsat and both margins, and xm4a kept -8.5 mV at fs, 1.95 V, 85 C (input_op). A new split of the stacked diode alone cannot help, because the sum is fixed. The cascodes are now 400/0.7 (Vdsat 0.09 V against 0.16 V), the mirror 30/1.2, and the stacked diode four 4.25/0.7 units that share the cascodes' L. Both keep about 58 mV at the fs corners (input_op). Longer cascodes (460/0.8) with a larger Miller capacitor gave more loop gain but slowed the chain's plateau, so they were not used.
+
+**The pair cascode ran out of Vds at sf and 1.6 V.** The first-stage output sits one second-stage Vsg below the supply, and with xm6 at 100/0.7 that Vsg exceeded the mirror's, so db sat 55 mV under da and xm2b kept 25.5 mV at sf, 1.6 V, 85 C (input_op). xm6 is now 155/0.85, whose Vsg tracks the mirror's, and xmcb 1.2/1.5. xm2b keeps 65 mV there. A wider xm6 at L = 0.7 raised db until the load stack left saturation at fs and cut the loop gain at 10 kHz to 168 (stab_input), so xm6 took the longer L. The least input-cell margin over the three locked and ten crossed corners is 58.2 mV, the least phase margin 59.1 deg (ff_hot) and the least loop gain at 10 kHz 322 (fs, 1.6 V, 85 C).
+
 ## Output stage
 
 **The follower's sink left saturation at ss with low resistors.** The follower level is I R of the replica's resistor, so with low poly resistance at ss and 1.6 V it rested at 0.33 V, and the follower gain at the -0.2 V peak fell to 0.915 of its rest value (out_op at the crossed corner ss, 1.6 V, -20 C, low resistors and capacitors). The sinks are twice as wide (320/1), which gives 0.952 there. The level still follows the absolute resistance, so this corner keeps the least margin of the output stage.
@@ -87,6 +93,8 @@ Each entry is a design failure met while the chain was brought up, with its caus
 **The plateau row reads the servo's high-pass droop.** With the new gain cells the held samples at ff_hot fall by a steady 0.10 mV (0.05%) a sample from the fifth sample on (chain at ff_hot), which is the first-order droop of a 1.6 kHz high-pass over 50 ns. Over the five-sample window that alone is 0.10% of the step, so the plateau row (0.102 to 0.127% at tt, ss_cold, ff_hot, fs_low_hot and sf_low_hot) cannot pass by settling alone while the servo corner sits near 1.2 to 1.6 kHz. The settling above the droop line is within 0.06% of the step by the fifth sample.
 
 **gain_op in the whole chain took 30 s an operating point.** With the cells alone and the whole chain in one deck every op needed gmin stepping on both. The bench now drives the chain alone and reads every figure after an ac run, which solves the operating point once.
+
+**The cascode-bias source of trim_cell's OTA left saturation at 1.6 V and 85 C.** xmcb feeds the cascode replica xmcd, whose gate rides on the tail, so in trim_cell, whose inputs sit near 1.05 V, it keeps only vdd less the common mode and the replica's Vgs. At 8/2 its Vdsat took the margin to -28.0 mV at fs, -1.3 mV at ff and 44.1 mV at sf, each at 1.6 V and 85 C (gain_op at the crossed corners). xmcb and its reference xmb2 are now 16/1, and the least margin of both cells in the chain is 80.9, 99.3 and 86.7 mV at those corners (gain_op, gain_cell on its schematic).
 
 ## Offset servo
 
