@@ -16,22 +16,25 @@ set cf_side 14
 set cg_side 6.5
 
 # OTA devices as in cells/ota_fd.spice: total width, length, fingers
+# Magic extracts every finger as a separate device, so the large devices use fingers of
+# 20 to 30 um to keep the extracted netlist short. The tail stays at 25.5 um because 30 um
+# fingers break the latch-up tap distance (LU.2) in the middle of a device that long.
 set ota_mb {30 2 3}
 set ota_mb2 {16 1 2}
 set ota_mpq {3 1 1}
-set ota_mt {510 2 51}
-set ota_m1 {200 0.5 40}
+set ota_mt {510 2 20}
+set ota_m1 {200 0.5 20}
 set ota_mcb {16 1 2}
 set ota_mcd {5 0.5 1}
 set ota_mc {40 0.5 4}
-set ota_m3 {320 1 32}
-set ota_m3c {320 1 32}
-set ota_m5 {120 1 12}
-set ota_m7 {540 2 54}
-set ota_me {118 2 12}
-set ota_mes {32 0.5 8}
-set ota_mps {160 1 16}
-set ota_mpc {160 1 16}
+set ota_m3 {320 1 16}
+set ota_m3c {320 1 16}
+set ota_m5 {120 1 6}
+set ota_m7 {540 2 18}
+set ota_me {118 2 4}
+set ota_mes {32 0.5 4}
+set ota_mps {160 1 8}
+set ota_mpc {160 1 8}
 set ota_msu {0.42 20 1}
 set ota_msd {2 1 1}
 set ota_msp {1 0.5 1}
@@ -818,12 +821,18 @@ foreach net $spined {
     }
 }
 
-# Check and write
-select top cell
-drc check
-drc catchup
-puts "gain_cell: [drc list count total] DRC errors"
+# Write
 file mkdir build/gds
 gds write build/gds/gain_cell.gds
 puts "gain_cell: wrote build/gds/gain_cell.gds"
+
+# Check with the full rule deck, as sign-off does, since the default style skips the latch-up
+# tap distances (LU.2, LU.3) that limit the finger width. Check only after writing, because
+# selecting that style leaves gds write without half of the resistor markers (rpm), and the
+# extracted resistors then become generic poly.
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "gain_cell: [drc list count total] DRC errors"
 quit -noprompt

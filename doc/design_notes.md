@@ -140,6 +140,12 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **gain_op cannot run on the extracted cell.** With the layout key in a scratch copy of signoff/readout.toml, gain_op at tt stopped on 720 errors such as "no such device or model name m.xdut.xgain.xst2pn...", because the extracted netlist renumbers the devices whose Vds, Vdsat and gds the bench reads. The headroom and tap-resistance rows of gain_cell need the schematic (or probes on nets), so that bench keeps gain_cell's schematic while the chain rows run on the layout.
 
+**Every drawn finger is a transistor of its own in the chain.** Magic extracts each finger as a separate device, so the cell came out as 566 MOS against about 60 in the schematic, and the chain with both gain cells extracted took twice the time of the schematic chain (chain at tt: 162 s against 77 s). The large OTA devices are now drawn with 20 to 30 um fingers (the pair 20 x 10 um, still ABBA with dummies), and the cell extracts to 281 MOS. That saved about 20% of the chain's time (145 s against 186 s side by side at tt) and half of stab_cell's, with the chain gain moved by 0.011% (chain at tt, extracted). The rest of the chain holds about 620 MOS, 264 of them in trim_cell's decoder, so the chain now spends more time there than in gain_cell.
+
+**A 30 um finger in the long tail broke the latch-up tap distance.** With the tail drawn as 17 fingers of 30 um, signoff's DRC failed LU.2 (n-diffusion more than 15 um from a substrate tap) at four strips in the middle of the device. The script's own check had passed, because Magic's default DRC style skips the latch-up rules. The tail is 20 fingers of 25.5 um, and the script now checks with the full style.
+
+**The full DRC style before the GDS write broke the resistors.** With `drc style drc(full)` selected ahead of `gds write`, the GDS held 72 instead of 151 resistor-marker shapes, the extracted gain_cell had generic poly resistors, and the chain read 985.87 at tt. The script writes the GDS first and checks afterwards, and the written layers are the same as without the check.
+
 ## Crossed corners
 
 Each block's shortest benches were run once, outside CI, at the crossings that the specification's ranges allow (`make crossed JOBS=7` on commit 35331c4, gain_cell extracted, 20 minutes on 8 cores). The table gives the worst figure of each row at each crossing; bold marks a miss. Every miss is on signoff/pending, under a key that names the crossed corners.
