@@ -17,39 +17,39 @@ xhi1 t2b t3 vss vss vdd vdd hh1 sky130_fd_sc_hd__nor2_1
 xhi2 t2 t3b vss vss vdd vdd hh2 sky130_fd_sc_hd__nor2_1
 xhi3 t2b t3b vss vss vdd vdd hh3 sky130_fd_sc_hd__nor2_1
 
-* select lines, true for the NMOS and complement for the PMOS of each gate
-xsel00 hi lo0 hh0 vss vss vdd vdd sel00 sky130_fd_sc_hd__and3_1
+* select lines, complement for the PMOS of each gate and its inverse for the NMOS
 xselb00 hi lo0 hh0 vss vss vdd vdd selb00 sky130_fd_sc_hd__nand3_1
-xsel01 hi lo1 hh0 vss vss vdd vdd sel01 sky130_fd_sc_hd__and3_1
+xsel00 selb00 vss vss vdd vdd sel00 sky130_fd_sc_hd__inv_1
 xselb01 hi lo1 hh0 vss vss vdd vdd selb01 sky130_fd_sc_hd__nand3_1
-xsel02 hi lo2 hh0 vss vss vdd vdd sel02 sky130_fd_sc_hd__and3_1
+xsel01 selb01 vss vss vdd vdd sel01 sky130_fd_sc_hd__inv_1
 xselb02 hi lo2 hh0 vss vss vdd vdd selb02 sky130_fd_sc_hd__nand3_1
-xsel03 hi lo3 hh0 vss vss vdd vdd sel03 sky130_fd_sc_hd__and3_1
+xsel02 selb02 vss vss vdd vdd sel02 sky130_fd_sc_hd__inv_1
 xselb03 hi lo3 hh0 vss vss vdd vdd selb03 sky130_fd_sc_hd__nand3_1
-xsel04 hi lo0 hh1 vss vss vdd vdd sel04 sky130_fd_sc_hd__and3_1
+xsel03 selb03 vss vss vdd vdd sel03 sky130_fd_sc_hd__inv_1
 xselb04 hi lo0 hh1 vss vss vdd vdd selb04 sky130_fd_sc_hd__nand3_1
-xsel05 hi lo1 hh1 vss vss vdd vdd sel05 sky130_fd_sc_hd__and3_1
+xsel04 selb04 vss vss vdd vdd sel04 sky130_fd_sc_hd__inv_1
 xselb05 hi lo1 hh1 vss vss vdd vdd selb05 sky130_fd_sc_hd__nand3_1
-xsel06 hi lo2 hh1 vss vss vdd vdd sel06 sky130_fd_sc_hd__and3_1
+xsel05 selb05 vss vss vdd vdd sel05 sky130_fd_sc_hd__inv_1
 xselb06 hi lo2 hh1 vss vss vdd vdd selb06 sky130_fd_sc_hd__nand3_1
-xsel07 hi lo3 hh1 vss vss vdd vdd sel07 sky130_fd_sc_hd__and3_1
+xsel06 selb06 vss vss vdd vdd sel06 sky130_fd_sc_hd__inv_1
 xselb07 hi lo3 hh1 vss vss vdd vdd selb07 sky130_fd_sc_hd__nand3_1
-xsel08 hi lo0 hh2 vss vss vdd vdd sel08 sky130_fd_sc_hd__and3_1
+xsel07 selb07 vss vss vdd vdd sel07 sky130_fd_sc_hd__inv_1
 xselb08 hi lo0 hh2 vss vss vdd vdd selb08 sky130_fd_sc_hd__nand3_1
-xsel09 hi lo1 hh2 vss vss vdd vdd sel09 sky130_fd_sc_hd__and3_1
+xsel08 selb08 vss vss vdd vdd sel08 sky130_fd_sc_hd__inv_1
 xselb09 hi lo1 hh2 vss vss vdd vdd selb09 sky130_fd_sc_hd__nand3_1
-xsel10 hi lo2 hh2 vss vss vdd vdd sel10 sky130_fd_sc_hd__and3_1
+xsel09 selb09 vss vss vdd vdd sel09 sky130_fd_sc_hd__inv_1
 xselb10 hi lo2 hh2 vss vss vdd vdd selb10 sky130_fd_sc_hd__nand3_1
-xsel11 hi lo3 hh2 vss vss vdd vdd sel11 sky130_fd_sc_hd__and3_1
+xsel10 selb10 vss vss vdd vdd sel10 sky130_fd_sc_hd__inv_1
 xselb11 hi lo3 hh2 vss vss vdd vdd selb11 sky130_fd_sc_hd__nand3_1
-xsel12 hi lo0 hh3 vss vss vdd vdd sel12 sky130_fd_sc_hd__and3_1
+xsel11 selb11 vss vss vdd vdd sel11 sky130_fd_sc_hd__inv_1
 xselb12 hi lo0 hh3 vss vss vdd vdd selb12 sky130_fd_sc_hd__nand3_1
-xsel13 hi lo1 hh3 vss vss vdd vdd sel13 sky130_fd_sc_hd__and3_1
+xsel12 selb12 vss vss vdd vdd sel12 sky130_fd_sc_hd__inv_1
 xselb13 hi lo1 hh3 vss vss vdd vdd selb13 sky130_fd_sc_hd__nand3_1
-xsel14 hi lo2 hh3 vss vss vdd vdd sel14 sky130_fd_sc_hd__and3_1
+xsel13 selb13 vss vss vdd vdd sel13 sky130_fd_sc_hd__inv_1
 xselb14 hi lo2 hh3 vss vss vdd vdd selb14 sky130_fd_sc_hd__nand3_1
-xsel15 hi lo3 hh3 vss vss vdd vdd sel15 sky130_fd_sc_hd__and3_1
+xsel14 selb14 vss vss vdd vdd sel14 sky130_fd_sc_hd__inv_1
 xselb15 hi lo3 hh3 vss vss vdd vdd selb15 sky130_fd_sc_hd__nand3_1
+xsel15 selb15 vss vss vdd vdd sel15 sky130_fd_sc_hd__inv_1
 
 * p input resistor, 9659.3 Ohm
 * units of 5 kOhm at w = 2.85 um as in gain_cell, one shorter piece for the remainder
