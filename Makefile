@@ -5,7 +5,7 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 CROSSED := ff_low_hot,ss_high_cold,sf_low_cold,sf_high_hot,sf_low_hot,fs_low_cold,fs_high_hot,fs_low_hot,ss_rlow_clow,ff_rhigh_chigh
 JOBS ?= 4
-CROSSED_BENCHES := stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
+CROSSED_BENCHES := chain stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -35,14 +35,26 @@ iprb 0 cmld dc 0 ac 0
 option klu
 set num_threads=1
 
-* gain code 11 and 00, boost off and on
-foreach code 11 00
+* every gain code, boost off and on
+* The common-mode amplifier changes its units with g1, so codes 10 and 01 are run as well.
+foreach code 11 10 01 00
   foreach mode 0 1
     if $code = 11
       alterparam b0=1
       alterparam b1=1
       alterparam gain=99.75
-    else
+    end
+    if $code = 10
+      alterparam b0=0
+      alterparam b1=1
+      alterparam gain=54.86
+    end
+    if $code = 01
+      alterparam b0=1
+      alterparam b1=0
+      alterparam gain=9.975
+    end
+    if $code = 00
       alterparam b0=0
       alterparam b1=0
       alterparam gain=5.49

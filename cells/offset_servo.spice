@@ -10,6 +10,7 @@ xcore vdd vss senp senn srvp srvn boost g0 g1 ibn cmfb cmfb servo_core
 
 * mode bits
 xinv1 boost vss vss vdd vdd boostb sky130_fd_sc_hd__inv_1
+xinv2 g1 vss vss vdd vdd g1b sky130_fd_sc_hd__inv_1
 
 * reference mirrors
 * 2 uA a finger
@@ -55,7 +56,7 @@ xmc5 ncode3 pcode2 sg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=13 ad=0.29 as
 xsg1 sg1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.71 nA a finger at g1 high
 xmc6 ncode3 ncode3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3/4 of the diode, which sets f_hp to 1.5 kHz
+* 3/4 of the diode, which sets f_hp to 0.75 kHz
 xmc7 pcode4 ncode3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc8 pcode4 pcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -77,8 +78,18 @@ xmtn ptail nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd
 xmtd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtp tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* common-mode amplifier tail, ten gm1 tails
-xmk cmtail nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* common-mode amplifier tail, ten gm1 tails at g1 high and two at g1 low
+* At g1 low the gm1 tail is 12 to 22 times larger, and half of ten tails would need more Vsg in
+* xmpa than 1.6 V leaves at slow PMOS and -20 C, so in boost at code 00 the integrator ran to the
+* supply. Eight units here and eight of the diode's are switched out at g1 low, which keeps the
+* amplifier balanced at half its tail and leaves its loop gain as it was.
+xmk cmtail nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkx cmtail gkx vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The units' gates are switched rather than their sources, because source switches left floating
+* nodes that stalled the start-up transient at fs, 1.95 V, 85 C. The pass device is long to keep
+* its leakage off nsum, and the pull-down only holds the gate.
+xpkx nsum g1 gkx vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xokx gkx g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gm1 pair
 * Each device drives the opposite side, so senp above senn raises intp and cuts gm2's sink on srvp.
@@ -94,12 +105,13 @@ xcnn avn intn sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xm2p intp cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2n intn cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrator, 30 pF a side
+* integrator, 60 pF a side
+* 60 pF puts the high-pass corner near 0.75 kHz, where its droop over the last five held samples
+* of a chop half period is about 0.05% of the step.
 * The series resistor puts a zero on the averager's pole (R_z C_int = 2 R_arm C_av, same resistor
 * and capacitor types), so the loop stays first order and its high-pass response does not peak.
-xrzp intp izp vss sky130_fd_pr__res_high_po w=0.35 l=332
-xrzp2 izp izp2 vss sky130_fd_pr__res_high_po w=0.35 l=332
-* eighteen 29 um units, 30.3 pF
+xrzp intp izp2 vss sky130_fd_pr__res_high_po w=0.35 l=332
+* thirty-six 29 um units, 60.6 pF
 xcip1 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcip2 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcip3 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -118,8 +130,25 @@ xcip15 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcip16 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcip17 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcip18 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xrzn intn izn vss sky130_fd_pr__res_high_po w=0.35 l=332
-xrzn2 izn izn2 vss sky130_fd_pr__res_high_po w=0.35 l=332
+xcip19 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip20 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip21 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip22 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip23 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip24 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip25 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip26 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip27 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip28 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip29 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip30 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip31 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip32 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip33 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip34 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip35 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip36 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xrzn intn izn2 vss sky130_fd_pr__res_high_po w=0.35 l=332
 xcin1 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin2 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin3 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -138,6 +167,24 @@ xcin15 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin16 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin17 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin18 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin19 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin20 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin21 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin22 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin23 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin24 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin25 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin26 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin27 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin28 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin29 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin30 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin31 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin32 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin33 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin34 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin35 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin36 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 cwire_intp intp vss 50f
 cwire_intn intn vss 50f
 
@@ -197,21 +244,26 @@ xmrs repsrc pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=3 ad=0.58 as=0.5
 xmrp vss cmref repsrc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * common-mode amplifier onto the gm1 loads
-* Tail at ten gm1 tails and a 10:1 diode, so every device carries ten times the loads' current.
+* Tail and diode at ten units to a load's one (two at g1 low), so every device carries at least
+* twice the loads' current.
 xmaa cma cmsense cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmab vdd repsrc cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * LVT, because a regular PMOS diode needs 0.9 V at -20 C, slow. At w/l = 1/20 its leakage with
 * no gate drive is a quarter of the w/l = 2/10 device's 0.5 nA at 85 C, fast PMOS.
 xmpa cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb cmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ten load units
-xmld cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ten load units at g1 high, two at g1 low
+xmld cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldx cmfb gld vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate switches as for the tail units
+xpld cmfb g1 gld vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xold gld g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-mode slew aid, enabled in boost
 * From a discharged start the loads are off and the gm1 tail alone would take 7 to 24 ms to lift
 * C_int. NMOS followers shift cmsense and repsrc down by one Vgs, so an LVT PMOS pair has headroom
 * at 1.6 V, -20 C. Below the operating point the sense side passes more than 1.2 times the
-* reference side, and a tenth of the excess (up to 260 nA) charges each plate. The threshold is
+* reference side, and a fifth of the excess (up to 520 nA) charges each plate. The threshold is
 * a ratio of like devices, so it stays a few mV below balance at every corner.
 xmfa vdd cmsense lsa vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfb vdd repsrc lsb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -231,9 +283,12 @@ xmnb ub ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=
 xmnm ua ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd ua ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmus ur ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* regular-Vt output mirror, 2:1, so that the integrator nodes see only regular-Vt leakage
+* regular-Vt output mirror, 1:1, so that the integrator nodes see only regular-Vt leakage
 xmur ur ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * separate outputs, so that their mismatch puts little differential charge on C_int
+* two units a side: the 60 pF plates take twice the charge within the same boost
 xmup intp ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmun intn ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup2 intp ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmun2 intn ur vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends servo_core

@@ -130,8 +130,11 @@ Third reading
 A third reading looked at the landed chain's netlists and at runs beyond its three corners. Each case
 was shown by a run or by the netlist's values, and each was mended at its cause. Cases I1 to I3 come
 from an independent reading of the two changes that touched the plan (the servo's current levels and
-start-up aid, and the input cell's cascoded load); it had no part in either change. Figures name the
-bench and corner that made them; the rows are in the README's results table.
+start-up aid, and the input cell's cascoded load); it had no part in either change. Cases X1 to X3
+are what the crossed corners found (doc/design_notes.md, "Crossed corners"). Cases I4 to I8 come from a
+second independent reading, of the halved servo corner that the plateau row's third attempt brought
+(doc/attempts/plateau.md); that reading ran no simulation, and its figures are estimates by hand.
+Figures name the bench and corner that made them; the rows are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +225,62 @@ bench and corner that made them; the rows are in the README's results table.
      - ota_se's cascode-bias diode (0.78/1 um) set the load mirror's Vsd with 12 mV of threshold sigma
        against 7 mV of headroom margin.
      - margin at risk
-     - A stack of four 4/1 um units, 16 um2 of gate; least margin 58 mV (input_op, ss_cold).
+     - A stack of four 4/1 um units, 16 um2 of gate; least margin 58 mV (input_op, ss_cold). Case X1
+       later re-split the stack as four 4.25/0.7 units (11.9 um2, about 16% more Vsd spread).
      - ``headroom_input`` (corners, not mismatch).
    * - I3
      - Two instances of servo_core were both named xmrd.
      - margin at risk
      - The slew aid's diode renamed xmur.
      - the netlist.
-
+   * - X1
+     - The input cell left saturation at the crossed corners: the cascode-bias source at 1.6 V and 85 C
+       (-23.9 mV at fs), the diode-side load cascode at fs and 85 C (-8.5 mV), the pair cascode at sf
+       and 1.6 V (25.5 mV).
+     - blocks the supply and temperature range
+     - Cascode-bias leg at W/L = 16, load cascodes 400/0.7 with the stacked diode re-split, second stage
+       155/0.85 so that its input tracks the mirror; least margin 58.2 mV over all thirteen corners.
+     - ``headroom_input``; ``make crossed``.
+   * - X2
+     - trim_cell's cascode-bias source (8/2) left saturation at 1.6 V and 85 C: -28.0 mV at fs,
+       -1.3 mV at ff, 44.1 mV at sf (gain_op).
+     - blocks the supply and temperature range
+     - xmcb and its reference at 16/1; 80.9, 99.3 and 86.7 mV there (gain_op).
+     - ``headroom_gain``; ``make crossed``.
+   * - X3
+     - At sf, 1.6 V, -20 C the integrator's common-mode loop railed in boost at code 00: the common-mode
+       amplifier's diode needed more Vsg than the supply leaves, and stab_servo found no crossing.
+     - blocks boost at code 00
+     - Eight of the amplifier's ten tail and diode units are switched out at g1 low.
+     - ``pm_servo`` at every gain code; ``make crossed``.
+   * - I4
+     - With the corner halved, the boost crossover falls from about 5 to about 2.5 kHz, so the
+       4096-cycle boost of the plan no longer has margin for the re-null after reset or a gain change
+       (estimated 7 mV at tt and 20 mV at ss_cold at the end of boost).
+     - margin at risk
+     - None yet: the boost count is to be taken from the model's settling, and the gain change run
+       once on transistors (make settle).
+     - the settle row on signoff/pending.
+   * - I5
+     - The doubled slew-aid mirror raises the residual of case I1 (an aid left on through boost) to
+       about 7 mV, which decays half as fast after boost.
+     - margin at risk
+     - None yet, as I1.
+     - the settle row on signoff/pending.
+   * - I6
+     - The second slew-aid unit adds off-state PMOS leakage to each integrator plate.
+     - margin at risk
+     - servo_block's leakage copies include it; the least ratio stays above 17 (fs, 1.6 V, 85 C).
+     - ``servo_leakage``; ``make crossed``.
+   * - I7
+     - The plateau spread grows about 0.075% per kHz of corner, so the fast crossed corners come
+       closest to the limit.
+     - margin at risk
+     - The chain now runs at every crossed corner.
+     - ``plateau``; ``make crossed``.
+   * - I8
+     - 36 more MIM units (about 0.03 mm2), which matters at a column pitch; the plan's servo row still
+       reads 2 x 20 pF, 1.5 kHz and a 5 kHz boost.
+     - noted
+     - None; no row holds the area.
+     - this table.

@@ -122,6 +122,12 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **A probe node referenced by the wrong path stopped servo_block.** After the servo was split into offset_servo and servo_core, the bench's copy of the cmfb voltage named xdut.xcore.cmfb, which does not exist, so ngspice made a floating node and the operating point failed (servo_block). The node belongs to the wrapper (xdut.cmfb).
 
+**The integrator's common-mode loop railed in boost at code 00 at sf, 1.6 V, -20 C.** stab_servo found no crossing there because its operating point had both integrator plates at 1.533 V, gm2 cut off and cmsense at the supply (an operating point of the stab_servo deck at sf, 1.6 V, -20 C). The common-mode amplifier runs at ten gm1 tails, and at code 00 in boost half of that (243 nA) needs about 1.08 V of Vsg in the w/l = 1/20 LVT diode xmpa at slow PMOS and -20 C. That leaves xmaa in triode at 160 nA, so the loads sink only 35 nA against the 48 nA tail. Holding boost from the normal operating point moved the integrator common mode from 0.47 V to 0.71 V in 1 ms and to 1.53 V in 6 ms (scratch transient of the same deck), and the start-up bench missed this only because its 205 us boost ends first. The tails at g1 low are 12 to 22 times those at g1 high, so eight of the ten tail units (xmkx) and eight of the ten diode units (xmldx) are switched out at g1 low. The amplifier then runs at two gm1 tails into a 2:1 diode, which leaves its loop gain as it was and cuts xmpa's current fivefold. g1 high, where servo_leakage is read, is unchanged. At sf, 1.6 V, -20 C, code 00 in boost, the integrator now rests at 0.468 V with 93 mV of Vds on xmaa (45 mV Vdsat) and holds it for 6 ms of boost, and stab_servo reads 98.9 deg there.
+
+**Source switches on the switched units stalled the start-up transient.** The first version put NMOS switches in the sources of the eight tail and eight diode units, and at g1 low their sources floated. The start-up bench at fs, 1.95 V, 85 C (code 00) was still in its transient after 27 minutes of CPU, where the unchanged servo finishes the whole bench in about 5 minutes, and a 250 us cut of the same deck had not finished in 6.5 minutes against 2 minutes unchanged (scratch copies of the startup deck at fs, 1.95 V, 85 C). The switches now act on the units' gates, a long pass device from nsum or cmfb and a pull-down from g1b, so no node floats, and the 250 us cut runs in 2 minutes with 422 time points against 425.
+
+**The plateau row read the servo's high-pass droop.** With f_hp at 1.2 to 1.7 kHz each held sample falls by about 0.05% of the step, and the last five samples of a half period spread by 0.1007 to 0.1352% (row plateau, clean-clone CI run of 35331c4). gm1 runs near ten times the off-state leakage at 85 C and cannot fall, and a smaller gm2 would need more integrator swing for the same reach, so C_int was doubled to 60 pF a side (36 units) and R_z halved. f_hp is now 0.54 to 0.87 kHz over codes and corners (ac at tt, ss_cold and ff_hot) and the spread 0.048 to 0.063% (chain at the same corners). With the larger C_int alone the integrator's common mode was 59 mV from its operating point at the end of boost at ss_cold (startup, against 50 mV), so the slew aid's output mirror went from 2:1 to 1:1 in two units a side (17.6 mV there). A single unit of twice the width gave 35 mV, because the wider device sits in another model bin than its diode, so the units stay the diode's size.
+
 ## Gain cell layout
 
 **Guard rings of unequal devices overlapped.** Abutting the 16 um tap switch against the 4 um servo switch gave Magic's "This layer can't abut or partially overlap between subcells" (4 errors, the first build with the switch rows). The kit generators put each device's ring on its fixed box, so only devices of equal height can share a ring edge. Devices of unequal height now sit 1 um apart with a strip of local interconnect bridging the rings, and each PMOS row lies in one drawn n-well.
