@@ -65,7 +65,7 @@ names the bench or row that covers the finding; where that part is not built yet
      - A 2 nA tail gave f_hp of 3.5 to 3.75 kHz, 25% from the limit before spread.
      - margin at risk
      - Tail of about 0.4 nA a side at 60 dB.
-     - highpass at three corners; crossed corners once outside CI (not run yet).
+     - highpass at three corners; ``make crossed`` outside CI.
    * - R10
      - The trim procedure accepted garbled but finite records and ran to code 0 or 15 silently.
      - misses the trim requirement
@@ -210,9 +210,9 @@ Figures name the bench and corner that made them; the rows are in the README's r
      - The held output crept by 0.75% from the third to the eighth sample at ff_hot.
      - margin at risk
      - Cause: the servo's current into the taps (flat within 0.03% with the servo cut off); gone with
-       the reworked servo. The servo's own high-pass droop still tilts the last five samples by about
-       0.1% of the step.
-     - row ``plateau``, on signoff/pending with doc/attempts/plateau.md.
+       the reworked servo. The servo's own high-pass droop then still tilted the last five samples by
+       about 0.1% of the step, until C_int was doubled to 60 pF a side (third attempt, cases I4 to I8).
+     - row ``plateau``; doc/attempts/plateau.md.
    * - I1
      - The servo's common-mode slew aid turns off about 6 mV below balance, inside the common-mode
        loop's own mismatch (about 9 mV sigma), so in about one part in four it stays on through boost

@@ -154,7 +154,7 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 ## Crossed corners
 
-Each block's shortest benches were run once, outside CI, at the crossings that the specification's ranges allow (`make crossed JOBS=7` on commit 35331c4, gain_cell extracted, 20 minutes on 8 cores). The table gives the worst figure of each row at each crossing; bold marks a miss. Every miss is on signoff/pending, under a key that names the crossed corners.
+Each block's shortest benches were run once, outside CI, at the crossings that the specification's ranges allow (`make crossed JOBS=7` on commit 35331c4, gain_cell extracted, 20 minutes on 8 cores). The table gives the worst figure of each row at each crossing; bold marks a miss.
 
 | Row (limit) | ff 1.6 V 85 C | ss 1.95 V -20 C | sf 1.6 V -20 C | sf 1.95 V 85 C | sf 1.6 V 85 C | fs 1.6 V -20 C | fs 1.95 V 85 C | fs 1.6 V 85 C | ss 1.6 V -20 C, R and C low | ff 1.95 V 85 C, R and C high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -175,4 +175,27 @@ Each block's shortest benches were run once, outside CI, at the crossings that t
 | loop_gain_input (at least 300) | 397.9 | 658.9 | 510.2 | 519.0 | 420.1 | 593.1 | 313.7 | 305.2 | 593.1 | 423.1 |
 | startup_input (at most 10) | 0.000834 | 0.00428 | 0.00333 | 0.00172 | 0.00105 | 0.000499 | 0.000267 | 0.000271 | 0.00105 | 0.00368 |
 
-The input cell loses headroom at 1.6 V and 85 C in its fixed cascode-bias leg (xmpb) and in the diode-side load cascode, whose Vsd is the mirror's Vsg less the mirror's Vsd, and at sf and 1.6 V in its pair cascodes. The gain cells lose it at fs and ff, 1.6 V and 85 C. The servo's common-mode loop shows no crossing at sf, 1.6 V, -20 C, with a loop gain of 8e-11 at 0.1 Hz, although the same corner's start-up run brings the integrator within 13 mV of its operating point. None of these is mended yet. The output stage's least margin sits at ss with low resistors (0.952), as the output stage's entry above describes.
+The input cell lost headroom at 1.6 V and 85 C in its fixed cascode-bias leg (xmpb) and in the diode-side load cascode, and at sf and 1.6 V in its pair cascodes. The gain cells lost it at fs and ff, 1.6 V and 85 C, in trim_cell's cascode-bias source. The servo's common-mode loop showed no crossing at sf, 1.6 V, -20 C, because it railed in boost at code 00. Each is mended at its cause (the input cell's, gain cells' and offset servo's entries above).
+
+The same benches, with the chain added, were run again on the mended design (`make crossed JOBS=7` on commit 812bb5d, gain_cell extracted, 16 minutes on 8 cores). Every row is met at every crossing. The table gives the worst figure of each row at each crossing. The least margins are the output stage's follower gain at ss with low resistors and capacitors (0.952 against 0.95, as the output stage's entry explains), the input cell's loop gain at fs, 1.6 V, 85 C (324 against 300) and the CMFB margin at the same corner (59.3 deg).
+
+| Row (limit) | ff 1.6 V 85 C | ss 1.95 V -20 C | sf 1.6 V -20 C | sf 1.95 V 85 C | sf 1.6 V 85 C | fs 1.6 V -20 C | fs 1.95 V 85 C | fs 1.6 V 85 C | ss 1.6 V -20 C, R and C low | ff 1.95 V 85 C, R and C high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| chain (between 961.6 and 1041.6) | 997.5 | 1001.2 | 998.5 | 1001.2 | 998.3 | 998.2 | 997.9 | 994.6 | 997.5 | 1000.0 |
+| plateau (at most 0.1) | 0.0584 | 0.0511 | 0.0412 | 0.0577 | 0.0582 | 0.0406 | 0.0594 | 0.0671 | 0.045 | 0.0816 |
+| pm_input (at least 55) | 66.25 | 62.04 | 67.69 | 68.06 | 69.03 | 61.95 | 62.85 | 63.3 | 61.03 | 66.31 |
+| pm_gain (at least 55) | 67.49 | 69.29 | 71.78 | 69.25 | 68.47 | 67.5 | 65.47 | 64.72 | 63.11 | 73.67 |
+| pm_cmfb (at least 55) | 63.7 | 69.77 | 69.71 | 67.29 | 66.64 | 66.11 | 61.08 | 59.34 | 63.54 | 68.83 |
+| headroom_input (at least 50) | 62.47 | 75.08 | 63.85 | 76.06 | 65.14 | 61.61 | 58.24 | 58.43 | 69.54 | 66.52 |
+| headroom_gain (at least 50) | 98.48 | 101.5 | 69.99 | 113 | 83.2 | 59.59 | 83.81 | 80.05 | 68.32 | 102.8 |
+| headroom_output (at least 0.95) | 0.9877 | 0.9918 | 0.9849 | 0.9923 | 0.987 | 0.985 | 0.9917 | 0.9861 | 0.9521 | 0.996 |
+| ron_taps (at most 1000) | 239.9 | 190.8 | 496.1 | 125.9 | 338.5 | 498.3 | 146.6 | 294.7 | 756.2 | 110.8 |
+| servo_range (at most 20) | 3.775 | 2.976 | 3.201 | 3.056 | 3.367 | 3.279 | 3.079 | 3.845 | 3.487 | 3.061 |
+| startup (at most 50) | 0.007091 | 0.005632 | 0.02469 | 0.005059 | 0.009748 | 0.007303 | 0.003933 | 0.006532 | 0.009628 | 0.005737 |
+| startup_servo (at most 50) | 20.57 | 12.72 | 13.85 | 22.5 | 23.12 | 11.78 | 19.62 | 17.14 | 11.03 | 23.46 |
+| startup_offset (at most 20) | 2.665 | 1.175 | 4.071 | 1.297 | 2.963 | 2.663 | 1.114 | 2.219 | 2.512 | 2.083 |
+| pm_servo (at least 55) | 90.77 | 90.61 | 90.62 | 90.76 | 90.74 | 90.62 | 90.76 | 90.75 | 90.57 | 90.82 |
+| servo_leakage (at least 10) | 19.02 | 53.5 | 55.82 | 18.8 | 17.75 | 57.91 | 19.35 | 17.19 | 56.44 | 20.04 |
+| loop_gain (at least 300) | 652.6 | 1084 | 828.7 | 882.2 | 726.5 | 948.5 | 534 | 497.6 | 851.6 | 755.6 |
+| loop_gain_input (at least 300) | 395.9 | 616.6 | 507.3 | 496 | 426.8 | 539.4 | 338.1 | 323.9 | 551.1 | 422.1 |
+| startup_input (at most 10) | 0.0004373 | 0.0003007 | 0.0001322 | 0.0002563 | 0.0006696 | 0.0003381 | 0.0005051 | 0.0003002 | 0.0002106 | 0.0002399 |
