@@ -18,7 +18,7 @@ deps:
 
 # chain at the typical corner, printing its gain
 chain: deps build/gds/gain_cell.gds
-	@echo "make: simulating the whole chain at 60 dB and trim code 8, typical corner, about 3 minutes on one core"
+	@echo "make: simulating the whole chain at 60 dB and trim code 8, typical corner, about a minute on one core"
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/readout.toml chain --corner tt --out build/chain | tee build/chain.log
 	@grep -h "^gain = " build/chain/spec/chain/tt/run.log | sed 's/^gain = /make: 60 dB gain of the chain at tt, trim code 8: /'
