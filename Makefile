@@ -21,7 +21,9 @@ chain: deps build/gds/gain_cell.gds
 	@echo "make: simulating the whole chain at 60 dB and trim code 8, typical corner, about a minute on one core"
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/readout.toml chain --corner tt --out build/chain | tee build/chain.log
-	@grep -h "^gain = " build/chain/spec/chain/tt/run.log | sed 's/^gain = /make: 60 dB gain of the chain at tt, trim code 8: /'
+	@gain=$$(sed -n 's/^gain = //p' build/chain/spec/chain/tt/post.log 2>/dev/null); \
+	test -n "$$gain" || { echo "make: the chain bench printed no gain"; exit 1; }; \
+	echo "make: 60 dB gain of the chain at tt, trim code 8: $$gain"
 
 unit: deps
 	$(PYTHON) -m pytest -v tests
