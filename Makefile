@@ -9,7 +9,7 @@ CROSSED_BENCHES := chain stab_input input_op startup_input stab_gain stab_cmfb g
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps chain unit signoff test settle layout crossed clean
+.PHONY: all deps chain unit signoff test settle layout crossed datasheet clean
 
 all: chain
 
@@ -51,6 +51,10 @@ test: unit signoff
 # each block's shortest benches at the crossed corners, outside CI
 crossed: deps build/gds/gain_cell.gds
 	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log
+
+# datasheet curves from their own benches, outside CI
+datasheet: deps build/gds/gain_cell.gds
+	$(PYTHON) tools/datasheet.py
 
 # gain change 00 to 11 with 4 mV of input offset, too long for CI
 settle: deps

@@ -1,0 +1,147 @@
+"""Datasheet curves."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+sys.path.insert(0, os.getcwd())
+
+from readout import measure  # noqa: E402
+
+CONFIG = "tools/curves.toml"
+WORK = "build/datasheet"
+OUT = "doc/datasheet"
+TT_BENCHES = ["curve_gain_ac", "curve_noise", "curve_trim", "chain"]
+THD_CORNER = "ss_cold"
+TRIM_CODES = 16
+
+# thd bench: four periods of 1 MHz from the edge after 1.1 us, 20 samples a period
+THD_FIRST_EDGE = 1.105e-6
+THD_CYCLES = 4
+THD_PER_CYCLE = 20
+
+
+class DatasheetError(RuntimeError):
+    """A curve's data is missing or unreadable."""
+
+
+def run_benches():
+    """Simulate the curves' benches, and stop if signoff reports a failure."""
+    jobs = [(TT_BENCHES, "tt"), (["thd"], THD_CORNER)]
+    for benches, corner in jobs:
+        command = ["signoff", "sim", CONFIG] + benches + ["--corner", corner, "-j", "2",
+                                                          "--out", os.path.join(WORK, corner)]
+        print("datasheet: %s" % " ".join(command))
+        result = subprocess.run(command, check=False)
+        if result.returncode != 0:
+            raise DatasheetError("signoff sim failed for %s at %s" % (", ".join(benches), corner))
+
+
+def run_folder(bench, corner):
+    return os.path.join(WORK, corner, "spec", bench, corner)
+
+
+def trim_gains(text):
+    """Gain at each trim code from the curve_trim bench's log."""
+    gains = {}
+    for code, gain in re.findall(r"^trim_code (\d+) gain (\S+)$", text, re.M):
+        value = float(gain)
+        if not numpy.isfinite(value) or value <= 0:
+            raise DatasheetError("trim code %s has gain %s" % (code, gain))
+        gains[int(code)] = value
+    if sorted(gains) != list(range(TRIM_CODES)):
+        raise DatasheetError("trim gains for codes %s, not 0 to %d" % (sorted(gains), TRIM_CODES - 1))
+    return [gains[code] for code in range(TRIM_CODES)]
+
+
+def figure(pyplot, title):
+    fig, axis = pyplot.subplots(figsize=(5.0, 3.2), dpi=90)
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3)
+    return fig, axis
+
+
+def save(fig, name):
+    path = os.path.join(OUT, name)
+    fig.tight_layout()
+    fig.savefig(path)
+    print("datasheet: wrote %s" % path)
+
+
+def plot_all():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    os.makedirs(OUT, exist_ok=True)
+
+    # gain against frequency
+    fig, axis = figure(pyplot, "Gain against frequency, tt, gain_cell extracted")
+    for code, label in ((3, "60 dB"), (1, "40 dB"), (0, "20 dB")):
+        path = os.path.join(run_folder("curve_gain_ac", "tt"), "gain_ac_%d.txt" % code)
+        frequency, gain = measure.read_wrdata(path)
+        axis.semilogx(frequency, 20 * numpy.log10(gain), label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.legend(fontsize=8)
+    save(fig, "gain_ac.png")
+
+    # held step response
+    time, value = measure.read_wrdata(os.path.join(run_folder("chain", "tt"), "chain.txt"))
+    fig, axis = figure(pyplot, "Held output, 0.4 mV chopped step at 60 dB, tt")
+    axis.plot(time * 1e6, value * 1e3, linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("outp - outn (mV)")
+    save(fig, "step.png")
+
+    # noise spectrum
+    frequency, noise = measure.read_wrdata(os.path.join(run_folder("curve_noise", "tt"), "noise_spectrum.txt"))
+    fig, axis = figure(pyplot, "Input-referred noise at 60 dB, tt (.noise estimate)")
+    axis.loglog(frequency, noise * 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise (nV/rtHz)")
+    save(fig, "noise.png")
+
+    # spectrum of the thd bench's held samples
+    time, value = measure.read_wrdata(os.path.join(run_folder("thd", THD_CORNER), "thd.txt"))
+    samples = measure.held_samples(time, value, THD_FIRST_EDGE)
+    if samples.size < THD_CYCLES * THD_PER_CYCLE:
+        raise DatasheetError("only %d held samples in the thd record" % samples.size)
+    samples = samples[: THD_CYCLES * THD_PER_CYCLE]
+    spectrum = numpy.abs(numpy.fft.rfft(samples - samples.mean()))
+    harmonics = numpy.arange(1, spectrum.size // THD_CYCLES + 1)
+    bins = harmonics * THD_CYCLES
+    bins = bins[bins < spectrum.size]
+    level = 20 * numpy.log10(numpy.maximum(spectrum[bins], 1e-12) / spectrum[THD_CYCLES])
+    fig, axis = figure(pyplot, "Held-sample spectrum at 0.8 Vpp, 1 MHz, ss_cold")
+    floor = 20 * numpy.floor(level.min() / 20) - 20
+    axis.bar(bins / THD_CYCLES, level - floor, width=0.5, bottom=floor)
+    axis.set_xlabel("harmonic of 1 MHz")
+    axis.set_ylabel("level (dBc)")
+    save(fig, "thd.png")
+
+    # gain against trim code
+    with open(os.path.join(run_folder("curve_trim", "tt"), "run.log")) as handle:
+        gains = trim_gains(handle.read())
+    fig, axis = figure(pyplot, "Midband 60 dB gain against trim code, tt")
+    axis.plot(range(TRIM_CODES), gains, marker="o", markersize=3)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("gain")
+    save(fig, "trim.png")
+    pyplot.close("all")
+
+
+def main():
+    run_benches()
+    plot_all()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, measure.MeasurementError, OSError) as error:
+        print("datasheet: %s" % error)
+        sys.exit(1)
