@@ -3,13 +3,15 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 CROSSED := ff_low_hot,ss_high_cold,sf_low_cold,sf_high_hot,sf_low_hot,fs_low_cold,fs_high_hot,fs_low_hot,ss_rlow_clow,ff_rhigh_chigh
 JOBS ?= 4
 CROSSED_BENCHES := chain stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps chain unit signoff test settle layout crossed datasheet clean
+.PHONY: all deps chain unit signoff test settle layout crossed datasheet logic flow clean
 
 all: chain
 
@@ -51,6 +53,13 @@ test: unit signoff
 # each block's shortest benches at the crossed corners, outside CI
 crossed: deps build/gds/gain_cell.gds
 	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log
+
+# readout_ctrl's bench and reset test in Icarus, then its OpenROAD flow
+logic:
+	$(PYTHON) rtl/run_logic.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # datasheet curves from their own benches, outside CI
 datasheet: deps build/gds/gain_cell.gds

@@ -114,6 +114,8 @@ extraction.
 | `make doc/gain_cell_layout.png` | writes the layout picture with layout/plot.py (KLayout's Python module, `PYTHON_EXE`) |
 | `make crossed` | each block's shortest benches at the crossed corners of corners/crossed.toml, outside CI |
 | `make settle` | the 220 us gain-change transient of the settle bench at tt (about an hour) |
+| `make logic` | runs readout_ctrl's self-checking bench and reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on readout_ctrl at its slow and fast corners and prints the slacks |
 | `make datasheet` | writes the datasheet's curves (doc/datasheet/) with tools/datasheet.py, outside CI |
 | `python3 tools/results.py` | rewrites the results table above and the datasheet's from the last `signoff run` |
 
@@ -127,6 +129,8 @@ Both `make` and `make test` install the Python packages they use. `bash .ci/run`
 | layout/ | the Magic script that draws gain_cell, and the script of its picture (doc/gain_cell_layout.png) |
 | corners/ | the crossed corners, a configuration that only `make crossed` uses |
 | benches/ | one ngspice deck an analysis, named after the figures it prints |
+| rtl/ | readout_ctrl, its self-checking bench and its reset test |
+| flow/ | the OpenROAD flow's configuration for readout_ctrl and the script that runs it |
 | readout/ | the held-sample gain measurement, the trim search, the trim bench and the schematic op bench |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements and the trim search, and the planted faults |

@@ -38,9 +38,19 @@ The offset servo's high-pass corner is 0.54 to 0.87 kHz at every gain code, far 
 
 ## Power-up and gain changes
 
-After the supply comes up, hold boost high for 4096 clk cycles (205 us) and then release it. With 4 mV of detector offset, the servo's integrator reaches its operating point within 20 mV by the end of boost, and the output offset is at most 5.3 mV 1 ms after the ramp, at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset). The column controller readout_ctrl, which drives gain, trim and boost from the array's digital side, is not part of this release yet.
+The column controller rtl/readout_ctrl.sv drives gain0, gain1, trim0 to trim3 and boost from the array's digital side. It runs on the falling edge of clk, where the sampling switch opens, so a code changes just after a sample is held.
 
-After a gain change, hold boost high again for the same count. The gain change with a full-scale offset is not characterised yet on the present servo, whose boost loop crosses near 2.5 kHz, so the count may have to grow once it is.
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the macro's 20 MHz clock |
+| rst_n | in | asynchronous reset, active low, released through two flops |
+| gain_req[1:0] | in | requested gain code, asynchronous |
+| trim_req[3:0] | in | requested trim code, asynchronous |
+| gain0, gain1, trim0 to trim3, boost | out | to the macro's pins |
+
+Each request bit passes two synchroniser flops, and a new code is taken only when it has been stable for two clk cycles. During and after reset the outputs are gain 00 (20 dB), trim code 8 and boost high. Boost stays high for BOOST_CYCLES (4096, 205 us) after reset is released and after every gain change, and a gain change during boost restarts the count. A trim change is taken without boost.
+
+With a 4096-cycle boost after a supply ramp and 4 mV of detector offset, the servo's integrator reaches its operating point within 20 mV by the end of boost, and the output offset is at most 5.3 mV 1 ms after the ramp, at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset). The gain change with a full-scale offset is not characterised yet on the present servo, whose boost loop crosses near 2.5 kHz, so BOOST_CYCLES may have to grow once it is.
 
 ## Setting the trim
 

@@ -199,3 +199,11 @@ The same benches, with the chain added, were run again on the mended design (`ma
 | loop_gain (at least 300) | 652.6 | 1084 | 828.7 | 882.2 | 726.5 | 948.5 | 534 | 497.6 | 851.6 | 755.6 |
 | loop_gain_input (at least 300) | 395.9 | 616.6 | 507.3 | 496 | 426.8 | 539.4 | 338.1 | 323.9 | 551.1 | 422.1 |
 | startup_input (at most 10) | 0.0004373 | 0.0003007 | 0.0001322 | 0.0002563 | 0.0006696 | 0.0003381 | 0.0005051 | 0.0003002 | 0.0002106 | 0.0002399 |
+
+## Column controller
+
+**The bench's first reset check saw every output unknown at 7 ns.** rst_n was declared with an initial 0, which gives Icarus no falling edge, so the asynchronous reset acted only at the first clock edge. The bench and the reset test now start rst_n unknown and drive it low at 1 ns, as a power-up reset does.
+
+**The first flow run used all eight cores.** ORFS passes NUM_CORES, which defaults to nproc, to openroad -threads, and the run took 7 minutes of user CPU. flow/config.mk sets NUM_CORES = 1 and turns off timing- and routability-driven global placement, which a block of about 250 instances does not need.
+
+**The flow's metrics give only the worst slack over both corners.** This OpenROAD's report_worst_slack has no corner option, so a POST_FINAL_REPORT_TCL hook writes each corner's setup and hold slack with find_timing_paths on the final extracted design, and flow/run_flow.py reads that report.
