@@ -1,0 +1,110 @@
+// kaycolumn readout behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, trim2, trim3, boost);
+    inout vdd, vss, inp, inn, sfp, sfn;
+    input gain0, gain1, trim0, trim1, trim2, trim3, boost;
+    electrical vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, trim2, trim3, boost;
+
+    // differential states: cell outputs, averager, integrator plate
+    electrical a, b, c, av, vc;
+
+    // input_cell
+    parameter real a1 = 10.0 from (0:inf);
+    parameter real fp1 = 8e6 from (0:inf);
+
+    // gain_cell at 20 dB and 0 dB, and its transresistance from the selected tap
+    parameter real a2_hi = 10.0 from (0:inf);
+    parameter real a2_lo = 1.0 from (0:inf);
+    parameter real fp2_hi = 10e6 from (0:inf);
+    parameter real fp2_lo = 20e6 from (0:inf);
+    parameter real rt_hi = 100e3 from (0:inf);
+    parameter real rt_lo = 55e3 from (0:inf);
+
+    // trim_cell at 20 dB and code 8, its relative step of R_in a code, and 0 dB
+    parameter real a3_hi = 10.5 from (0:inf);
+    parameter real a3_lo = 1.05 from (0:inf);
+    parameter real trim_step = 0.0053 from [0:0.05);
+    parameter real fp3_hi = 9e6 from (0:inf);
+    parameter real fp3_lo = 20e6 from (0:inf);
+
+    // follower
+    parameter real asf = 0.95 from (0:inf);
+    parameter real vout_cm = 0.45;
+    parameter real rout = 150 from (0:inf);
+
+    // offset servo at code 11, normal mode
+    parameter real tau_av = 20e-6 from (0:inf);
+    parameter real itail = 0.4e-9 from (0:inf);
+    parameter real gm1 = 18e-9 from (0:inf);
+    parameter real c_int = 60e-12 from (0:inf);
+    parameter real rz = 333e3 from [0:inf);
+    parameter real gm2 = 28e-6 from (0:inf);
+    parameter real irange = 24e-6 from (0:inf);
+    parameter real boost_gm1 = 3.6 from (0:inf);
+    parameter real boost_av = 0.5 from (0:inf);
+    parameter real gleak = 1e-15 from [0:inf);
+
+    // input-referred offset and white noise
+    parameter real vos = 0.0;
+    parameter real en = 14e-9 from [0:inf);
+
+    // logic threshold width of the pins
+    parameter real vlogic = 0.05 from (0:inf);
+
+    real half, g0, g1, bst, code, vin;
+    real ga2, gp2, grt, ga3, gp3;
+    real i1, vint, i2, gm1_code, tail_code, tav;
+
+    analog begin
+        // decode the pins as smooth levels
+        half = V(vdd, vss) / 2;
+        g0 = 0.5 * (1 + tanh((V(gain0, vss) - half) / vlogic));
+        g1 = 0.5 * (1 + tanh((V(gain1, vss) - half) / vlogic));
+        bst = 0.5 * (1 + tanh((V(boost, vss) - half) / vlogic));
+        code = 0.5 * (1 + tanh((V(trim0, vss) - half) / vlogic))
+             + 1.0 * (1 + tanh((V(trim1, vss) - half) / vlogic))
+             + 2.0 * (1 + tanh((V(trim2, vss) - half) / vlogic))
+             + 4.0 * (1 + tanh((V(trim3, vss) - half) / vlogic));
+
+        // select each cell's gain, pole and tap
+        ga2 = g0 * a2_hi + (1 - g0) * a2_lo;
+        gp2 = g0 * fp2_hi + (1 - g0) * fp2_lo;
+        grt = g0 * rt_hi + (1 - g0) * rt_lo;
+        // The trim moves R_in alone, so the 20 dB gain goes as 1 / R_in.
+        ga3 = g1 * a3_hi / (1 - (code - 8) * trim_step) + (1 - g1) * a3_lo;
+        gp3 = g1 * fp3_hi + (1 - g1) * fp3_lo;
+
+        // input_cell
+        vin = V(inp, inn) + vos;
+        I(a) <+ V(a) - a1 * vin;
+        I(a) <+ ddt(V(a)) / (`M_TWO_PI * fp1);
+        I(a) <+ white_noise(a1 * a1 * en * en, "input");
+
+        // offset servo: averager, gm1 into R_z and C_int, gm2
+        // gm1's tail follows the gain code so that K gm1, and the high-pass corner, stay put.
+        tav = tau_av * (1 - bst * (1 - boost_av));
+        I(av) <+ V(av) - V(sfp, sfn);
+        I(av) <+ tav * ddt(V(av));
+        tail_code = itail * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
+        gm1_code = gm1 * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
+        i1 = tail_code * tanh(gm1_code * V(av) / tail_code);
+        I(vc) <+ ddt(c_int * V(vc)) - i1 + gleak * V(vc);
+        vint = V(vc) + rz * i1;
+        i2 = irange * tanh(gm2 * vint / irange);
+
+        // gain_cell, with the servo current through its transresistance
+        I(b) <+ V(b) - (ga2 * V(a) - grt * i2);
+        I(b) <+ ddt(V(b)) / (`M_TWO_PI * gp2);
+
+        // trim_cell
+        I(c) <+ V(c) - ga3 * V(b);
+        I(c) <+ ddt(V(c)) / (`M_TWO_PI * gp3);
+
+        // follower outputs
+        I(sfp, vss) <+ (V(sfp, vss) - (vout_cm + asf * V(c) / 2)) / rout;
+        I(sfn, vss) <+ (V(sfn, vss) - (vout_cm - asf * V(c) / 2)) / rout;
+    end
+endmodule

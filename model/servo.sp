@@ -1,0 +1,83 @@
+model parameters: offset servo at code 11
+.param b0=1 b1=1 bst=0 gain=99.75 vdc=0
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ib vdd ibn 10u
+vboost boost 0 {bst*vdd}
+vg0 g0 0 {b0*vdd}
+vg1 g1 0 {b1*vdd}
+
+* taps of gain_cell, held at vdd/2
+vtap tap 0 {vdd/2}
+rtp srvp tap 10k
+rtn srvn tap 10k
+
+* chain stand-in, closed for the operating point and open for AC, as in the servo_block bench
+efb fb 0 srvp srvn 1
+rfz fb fbz 1e9
+cfz fbz 0 1
+vac xac 0 dc 0 ac 1
+vdc xdc 0 {vdc}
+bsen sd 0 v=0.6*tanh((-{gain}*v(fbz)+v(xdc)+v(xac))/0.6)
+vcm cm 0 0.45
+esp senp cm sd 0 0.5
+esn senn cm sd 0 -0.5
+
+xdut vdd 0 senp senn srvp srvn boost g0 g1 ibn offset_servo
+
+* one integrator plate, for gm1 in siemens
+vcal cal 0 dc 0 ac 1
+xccal cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=36
+
+.control
+option klu
+save all @m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id]
+let pi = 3.14159265
+
+* capacitance of an integrator plate
+ac lin 1 100 100
+let cint = abs(i(vcal))/(2*pi*100)
+set cint = "$&cint"
+echo "servo_c_int = $&cint"
+
+* tail, gm1 and gm2 in normal mode and in boost
+foreach mode 0 1
+  alterparam bst=$mode
+  reset
+  op
+  let itail = abs(@m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id])
+  set itail = "$&itail"
+  ac lin 1 100 100
+  let vin = abs(v(senp)-v(senn))
+  let vint = abs(v(xdut.xcore.intp)-v(xdut.xcore.intn))
+  let gm1 = 2*pi*100*$cint*vint/vin
+  let gm2 = abs(v(srvp)-v(srvn))/10e3/vint
+  echo "servo_itail_boost$mode = $itail"
+  echo "servo_gm1_boost$mode = $&gm1"
+  echo "servo_gm2_boost$mode = $&gm2"
+
+  * averager pole
+  ac dec 20 100 10meg
+  let rav = abs(v(xdut.xcore.avp)-v(xdut.xcore.avn))/abs(v(senp)-v(senn))
+  let hav = rav[0]/sqrt(2)
+  meas ac fav when rav=hav fall=1
+  echo "servo_fav_boost$mode = $&fav"
+end
+
+* injection range: no feedback and an offset that the servo cannot null
+alterparam bst=0
+alterparam gain=0
+alterparam vdc=0.3
+reset
+op
+let ipos = (v(srvp)-v(srvn))/2e4
+set ipos = "$&ipos"
+alterparam vdc=-0.3
+reset
+op
+let ineg = (v(srvp)-v(srvn))/2e4
+let range = min(abs($ipos), abs(ineg))
+echo "servo_range = $&range"
+.endc
+.end

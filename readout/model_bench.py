@@ -1,0 +1,292 @@
+"""Behavioural model against the transistor chain."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+from readout import measure, trim_bench
+
+MODEL_SOURCE = "model/readout.va"
+MODEL_DECK = "model/chain.sp"
+RECORD_DECK = "model/record.sp"
+CELLS_DECK = "model/cells_ac.sp"
+SERVO_DECK = "model/servo.sp"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+CELL_FIGURES = ("a1", "a2_hi", "a3_hi", "asf", "fp1", "fp2_hi", "fp3_hi", "a3_code0", "a3_code15",
+                "a2_lo", "a3_lo", "fp2_lo", "fp3_lo")
+SERVO_FIGURES = ("c_int", "itail_boost0", "gm1_boost0", "gm2_boost0", "fav_boost0",
+                 "itail_boost1", "gm1_boost1", "fav_boost1", "range")
+# long record: input noise near the noise row's tt figure, 1/f corner, grid, seed
+NOISE_DENSITY = 14e-9
+FLICKER_CORNER = 1e6
+NOISE_STEP = 20e-9
+RECORD_LENGTH = 10e-3
+RECORD_SEED = 1
+SETTLE_PERIODS = 100
+# gain_cell's feedback resistance from the 20 dB and 0 dB taps, 20 and 11 units of 5 kOhm
+TAP_TRANSRESISTANCE = (100e3, 55e3)
+
+
+class ModelError(RuntimeError):
+    """The model's parameters or its run are unusable."""
+
+
+def deck_body(path, **params):
+    """A deck without its title line, with its own .param lines set."""
+    with open(path) as handle:
+        body = "\n".join(handle.read().splitlines()[1:]) + "\n"
+    for name, value in params.items():
+        body, count = re.subn(r"^\.param %s=\S+$" % name, ".param %s=%s" % (name, value), body,
+                              flags=re.M)
+        if count != 1:
+            raise ModelError("%s has no single .param %s line" % (path, name))
+    return body
+
+
+def figures(log_text, prefix, names):
+    """The figures `prefix + name` of an ngspice log; each must be printed once as a finite number."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).startswith(prefix):
+            name = match.group(1)[len(prefix):]
+            if name in found:
+                raise ModelError("%s%s is printed twice" % (prefix, name))
+            try:
+                found[name] = float(match.group(2))
+            except ValueError:
+                raise ModelError("%s%s = %s is not a number" % (prefix, name, match.group(2)))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError("not printed: %s" % ", ".join(prefix + name for name in missing))
+    for name in names:
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise ModelError("%s%s = %g is not a positive number" % (prefix, name, found[name]))
+    return {name: found[name] for name in names}
+
+
+def parameters(cells, servo):
+    """Model parameters from the cell and servo figures."""
+    # trim step from both ends of the trim, gain as 1 / (1 - (code - 8) step)
+    low = (cells["a3_hi"] / cells["a3_code0"] - 1) / 8
+    high = (1 - cells["a3_hi"] / cells["a3_code15"]) / 7
+    if not (low > 0 and high > 0):
+        raise ModelError("trim_cell's gain does not rise with the code: %.5g at 0, %.5g at 8, %.5g at 15"
+                         % (cells["a3_code0"], cells["a3_hi"], cells["a3_code15"]))
+
+    tau = 1 / (2 * math.pi * servo["fav_boost0"])
+    params = {
+        "a1": cells["a1"], "fp1": cells["fp1"],
+        "a2_hi": cells["a2_hi"], "a2_lo": cells["a2_lo"],
+        "fp2_hi": cells["fp2_hi"], "fp2_lo": cells["fp2_lo"],
+        "rt_hi": TAP_TRANSRESISTANCE[0], "rt_lo": TAP_TRANSRESISTANCE[1],
+        "a3_hi": cells["a3_hi"], "a3_lo": cells["a3_lo"],
+        "fp3_hi": cells["fp3_hi"], "fp3_lo": cells["fp3_lo"],
+        "trim_step": (low + high) / 2,
+        "asf": cells["asf"],
+        "tau_av": tau,
+        "boost_av": servo["fav_boost0"] / servo["fav_boost1"],
+        "itail": servo["itail_boost0"],
+        "gm1": servo["gm1_boost0"],
+        "boost_gm1": servo["gm1_boost1"] / servo["gm1_boost0"],
+        "c_int": servo["c_int"],
+        # The zero sits on the averager's pole: R_z C_int = tau_av.
+        "rz": tau / servo["c_int"],
+        "gm2": servo["gm2_boost0"],
+        # range is one side's current, and gm2 drives the difference of both sides
+        "irange": 2 * servo["range"],
+    }
+    return params
+
+
+def write_parameters(params, path, name="readout_params"):
+    """Write the .model card of the chain model."""
+    fields = " ".join("%s=%.9g" % item for item in sorted(params.items()))
+    with open(path, "w") as handle:
+        handle.write(".model %s readout_model %s\n" % (name, fields))
+
+
+def compile_model(folder):
+    """Compile the Verilog-A source into folder/readout.osdi."""
+    os.makedirs(folder, exist_ok=True)
+    target = os.path.join(folder, "readout.osdi")
+    if os.path.exists(target):
+        os.remove(target)
+    result = subprocess.run(["openvaf", os.path.abspath(MODEL_SOURCE), "-o", target],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0 or not os.path.isfile(target):
+        raise ModelError("openvaf failed on %s: %s" % (MODEL_SOURCE, result.stderr.strip()[-400:]))
+    return target
+
+
+def run_model(folder, params, osdi, trimcode=8):
+    """One chain record of the model; returns its settled gain."""
+    os.makedirs(folder, exist_ok=True)
+    write_parameters(params, os.path.join(folder, "model_params.spice"))
+    body = deck_body(MODEL_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
+    body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
+    with open(os.path.join(folder, "chain.sp"), "w") as handle:
+        handle.write("* model chain record\n" + body)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    # a stale record must not stand in for this run's
+    record = os.path.join(folder, "chain.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    log_text = open(os.path.join(folder, "ngspice.log")).read()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
+        raise trim_bench.SimulationError("ngspice failed on the model, see %s" % folder)
+    time, value = measure.read_wrdata(record)
+    return measure.record_gain(time, value, trim_bench.FIRST_EDGE, trim_bench.STEP)
+
+
+def input_noise(length, step, density, corner, seed):
+    """Seeded white and 1/f noise on one time grid, each of one-sided density `density` at `corner`.
+
+    Returns (time, white, flicker); the flicker part has density * sqrt(corner / f).
+    """
+    rng = numpy.random.default_rng(seed)
+    count = int(round(length / step)) + 1
+    time = numpy.arange(count) * step
+    sigma = density * math.sqrt(0.5 / step)
+    white = rng.standard_normal(count) * sigma
+
+    # shape a second white sequence by 1 / sqrt(f)
+    spectrum = numpy.fft.rfft(rng.standard_normal(count) * sigma)
+    frequency = numpy.fft.rfftfreq(count, step)
+    shape = numpy.zeros_like(frequency)
+    shape[1:] = numpy.sqrt(corner / frequency[1:])
+    flicker = numpy.fft.irfft(spectrum * shape, count)
+    return time, white, flicker
+
+
+def phase_differences(samples, per_half=10, window=measure.WINDOW, skip=SETTLE_PERIODS):
+    """High level minus low level of each chop period, from the last `window` samples of each half."""
+    samples = numpy.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not numpy.all(numpy.isfinite(samples)):
+        raise measure.MeasurementError("samples must be finite and 1-D")
+    periods = samples.size // (2 * per_half) - skip
+    if periods < 10:
+        raise measure.MeasurementError("short record: %d chop periods after the first %d" % (max(periods, 0), skip))
+    folded = samples[skip * 2 * per_half:(skip + periods) * 2 * per_half].reshape(periods, 2, per_half)
+    differences = folded[:, 0, per_half - window:].mean(axis=1) - folded[:, 1, per_half - window:].mean(axis=1)
+    if differences.mean() <= 0:
+        raise measure.MeasurementError("the high phase is not above the low phase on average")
+    return differences
+
+
+def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH):
+    """One long record of the model with `noise` (time, value) in series with the input.
+
+    Returns the chop-phase differences of the held samples.
+    """
+    os.makedirs(folder, exist_ok=True)
+    write_parameters(params, os.path.join(folder, "model_params.spice"))
+    numpy.savetxt(os.path.join(folder, "noise.txt"), numpy.column_stack(noise), fmt="%.9g")
+    body = deck_body(RECORD_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
+    body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
+    body, count = re.subn(r"^tran 50n \S+$", "tran 50n %g" % stop, body, flags=re.M)
+    if count != 1:
+        raise ModelError("%s has no single tran line" % RECORD_DECK)
+    with open(os.path.join(folder, "record.sp"), "w") as handle:
+        handle.write("* model long record\n" + body)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    record = os.path.join(folder, "record.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    log_text = open(os.path.join(folder, "ngspice.log")).read()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
+        raise trim_bench.SimulationError("ngspice failed on the model record, see %s" % folder)
+
+    # The deck prints on a 50 ns grid, and each grid point lies in the hold phase 5 ns
+    # before a sampling edge.
+    time, value = measure.read_wrdata(record)
+    samples = measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=5e-9)
+    return phase_differences(samples)
+
+
+def main_record():
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print("model_record: model parameters from the blocks at corner %s" % corner)
+    params = block_parameters(work)
+    osdi = compile_model(work)
+    time, white, flicker = input_noise(RECORD_LENGTH + 1e-6, NOISE_STEP, NOISE_DENSITY, FLICKER_CORNER,
+                                       RECORD_SEED)
+
+    print("model_record: %g ms record, white input noise alone" % (RECORD_LENGTH * 1e3))
+    plain = run_record(os.path.join(work, "record_white"), params, osdi, (time, white))
+    print("model_record: %g ms record, white and 1/f input noise" % (RECORD_LENGTH * 1e3))
+    both = run_record(os.path.join(work, "record_flicker"), params, osdi, (time, white + flicker))
+
+    plain_mv = 1e3 * plain.std(ddof=1)
+    both_mv = 1e3 * both.std(ddof=1)
+    print("model_record: %d chop periods each" % plain.size)
+    print("noise_white_mv = %.5g" % plain_mv)
+    print("noise_flicker_mv = %.5g" % both_mv)
+    print("flicker_ratio = %.5g" % (both_mv / plain_mv))
+
+
+def layout_state():
+    """'extracted' when the corner's netlist holds gain_cell's extraction, else 'schematic'."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read()
+    return "extracted" if re.search(r"^\*\s*gain_cell, extracted", text, re.M | re.I) else "schematic"
+
+
+def block_parameters(work):
+    """Simulate the blocks at the corner and return the model's parameters."""
+    print("model: each cell's gain and pole in the whole chain")
+    log = trim_bench.simulate(deck_body(CELLS_DECK), os.path.join(work, "cells"))
+    cells = figures(log, "cell_", CELL_FIGURES)
+    print("model: offset servo at code 11")
+    log = trim_bench.simulate(deck_body(SERVO_DECK), os.path.join(work, "servo"))
+    servo = figures(log, "servo_", SERVO_FIGURES)
+    params = parameters(cells, servo)
+    for name, value in sorted(params.items()):
+        print("model: %s %.6g" % (name, value))
+    write_parameters(params, os.path.join(work, "model_params.spice"))
+    return params
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    state = layout_state()
+    print("model: corner %s, blocks on transistors with gain_cell %s" % (corner, state))
+    params = block_parameters(work)
+    osdi = compile_model(work)
+
+    print("model: chain record on the model")
+    model_gain = run_model(os.path.join(work, "model_chain"), params, osdi)
+    print("model_gain = %.4f" % model_gain)
+
+    print("model: chain record on transistors")
+    chain_gain = trim_bench.run_chain(8, os.path.join(work, "chain"), search=False)
+    print("chain_gain_%s = %.4f" % (state, chain_gain))
+    print("gain_error_pct = %.4f" % abs(100 * (model_gain / chain_gain - 1)))
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:] == ["record"]:
+            main_record()
+        else:
+            main()
+    except (ModelError, measure.MeasurementError, trim_bench.SimulationError, KeyError, OSError) as error:
+        print("model: %s" % error)
+        sys.exit(1)

@@ -1,0 +1,297 @@
+"""Tests of the model bench and the trim search on the model."""
+
+import os
+import pathlib
+import shutil
+import subprocess
+
+import numpy
+import pytest
+
+from readout import measure, model_bench, trim_bench, trim_model
+from test_trim_bench import held_record
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+# every gain and pole of an ideal 60 dB chain, servo at its design values
+IDEAL = {"a1": 10.0, "a2_hi": 10.0, "a2_lo": 1.0, "a3_hi": 10.0, "a3_lo": 1.0, "asf": 1.0,
+         "fp1": 8e6, "fp2_hi": 10e6, "fp2_lo": 20e6, "fp3_hi": 9e6, "fp3_lo": 20e6,
+         "trim_step": 0.0053, "rt_hi": 100e3, "rt_lo": 55e3, "tau_av": 20e-6, "boost_av": 0.5,
+         "itail": 0.72e-9, "gm1": 10.2e-9, "boost_gm1": 3.2, "c_int": 61e-12, "rz": 330e3,
+         "gm2": 29.5e-6, "irange": 24e-6}
+
+
+def case_figures():
+    cells = model_bench.figures((CASES / "model_cells.log").read_text(), "cell_",
+                                model_bench.CELL_FIGURES)
+    servo = model_bench.figures((CASES / "model_servo.log").read_text(), "servo_",
+                                model_bench.SERVO_FIGURES)
+    return cells, servo
+
+
+def test_figures_of_the_tt_logs():
+    print("reading the cell and servo figures of the tt logs")
+    cells, servo = case_figures()
+    assert cells["a3_code15"] == pytest.approx(10.6061)
+    assert servo["range"] == pytest.approx(11.9941e-6)
+
+
+@pytest.mark.parametrize("line, fault", [("cell_a3_code0 = \n", "blank"),
+                                         ("cell_a3_code0 = nan\n", "not finite"),
+                                         ("cell_a3_code0 = -9.8\n", "negative"),
+                                         ("cell_a3_code0 = 9.8V\n", "garbled")])
+def test_figures_refuse_a_bad_value(line, fault):
+    print("cell log with a %s value" % fault)
+    text = (CASES / "model_cells.log").read_text().replace("cell_a3_code0 = 9.79127\n", line)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.figures(text, "cell_", model_bench.CELL_FIGURES)
+
+
+def test_figures_refuse_a_missing_or_repeated_value():
+    text = (CASES / "model_cells.log").read_text()
+    with pytest.raises(model_bench.ModelError):
+        model_bench.figures(text.replace("cell_fp1", "cell_fp0"), "cell_", model_bench.CELL_FIGURES)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.figures(text + "cell_a1 = 9.9\n", "cell_", model_bench.CELL_FIGURES)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.figures("", "cell_", model_bench.CELL_FIGURES)
+
+
+def test_trim_step_from_both_ends():
+    cells, servo = case_figures()
+    step = 0.005
+    cells["a3_code0"] = cells["a3_hi"] / (1 + 8 * step)
+    cells["a3_code15"] = cells["a3_hi"] / (1 - 7 * step)
+    params = model_bench.parameters(cells, servo)
+    assert params["trim_step"] == pytest.approx(step, rel=1e-9)
+    assert params["a3_hi"] == cells["a3_hi"]
+
+
+def test_trim_ends_swapped_raise():
+    cells, servo = case_figures()
+    cells["a3_code0"], cells["a3_code15"] = cells["a3_code15"], cells["a3_code0"]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.parameters(cells, servo)
+
+
+def test_servo_parameters():
+    cells, servo = case_figures()
+    params = model_bench.parameters(cells, servo)
+    # one side's reach doubles in the difference; the zero sits on the averager's pole
+    assert params["irange"] == pytest.approx(2 * 11.9941e-6)
+    tau = 1 / (2 * numpy.pi * 7807.04)
+    assert params["tau_av"] == pytest.approx(tau)
+    assert params["rz"] == pytest.approx(tau / 6.118e-11)
+    assert params["boost_gm1"] == pytest.approx(3.20954 / 1.01577)
+    assert params["boost_av"] == pytest.approx(7807.04 / 15491)
+
+
+def test_planted_error_moves_the_input_cell_only():
+    plus = trim_model.planted(IDEAL, 0.03)
+    assert plus["a1"] == pytest.approx(10.3)
+    assert {k: v for k, v in plus.items() if k != "a1"} == {k: v for k, v in IDEAL.items() if k != "a1"}
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
+        pytest.fail("openvaf and ngspice are needed to run the model")
+    folder = tmp_path_factory.mktemp("osdi")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        print("compiling %s" % model_bench.MODEL_SOURCE)
+        return model_bench.compile_model(str(folder))
+    finally:
+        os.chdir(cwd)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, 1000.0),
+    ({"a3_hi": 10.5}, 1050.0),
+    ({"asf": 0.9}, 900.0),
+    ({"a1": 9.0, "a2_hi": 11.0}, 990.0),
+])
+def test_model_record_known_gain(tmp_path, osdi, monkeypatch, changes, expected):
+    monkeypatch.chdir(ROOT)
+    params = dict(IDEAL, **changes)
+    print("model record with %s, expecting %g" % (changes or "ideal cells", expected))
+    gain = model_bench.run_model(str(tmp_path), params, osdi)
+    # The servo takes a few parts in 1e4 from the plateau.
+    assert gain == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_model_record_trim_code(tmp_path, osdi, monkeypatch, code):
+    monkeypatch.chdir(ROOT)
+    gain = model_bench.run_model(str(tmp_path), IDEAL, osdi, trimcode=code)
+    assert gain == pytest.approx(1000.0 / (1 - (code - 8) * 0.0053), rel=2e-3)
+
+
+def test_model_offset_is_cancelled(tmp_path, osdi, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    params = dict(IDEAL, vos=2e-3)
+    assert model_bench.run_model(str(tmp_path), params, osdi) == pytest.approx(1000.0, rel=2e-3)
+
+
+@pytest.fixture
+def fake_model_run(monkeypatch):
+    """Stand in for ngspice on the model deck with a given record, or none."""
+    def install(record):
+        def run(command, cwd, stdout, stderr, check):
+            if record is not None:
+                numpy.savetxt(os.path.join(cwd, "chain.txt"), numpy.column_stack(record))
+            return subprocess.CompletedProcess(command, 0)
+        monkeypatch.setattr(model_bench.subprocess, "run", run)
+    return install
+
+
+def test_run_model_reads_its_record(tmp_path, fake_model_run, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    fake_model_run(held_record(1012.5))
+    assert model_bench.run_model(str(tmp_path), IDEAL, "x.osdi") == pytest.approx(1012.5, rel=1e-3)
+
+
+def test_run_model_missing_record_fails(tmp_path, fake_model_run, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    # a record left by an earlier run must not be read
+    (tmp_path / "chain.txt").write_text("0 0\n1e-6 0.4\n")
+    fake_model_run(None)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+
+
+def test_run_model_swapped_phase_fails(tmp_path, fake_model_run, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    time, value = held_record(1000.0)
+    fake_model_run((time, 0.2 - value))
+    with pytest.raises(measure.MeasurementError):
+        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+
+
+def test_run_model_garbled_record_fails(tmp_path, fake_model_run, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    time, value = held_record(1000.0)
+    value[len(value) // 2] = numpy.nan
+    fake_model_run((time, value))
+    with pytest.raises(measure.MeasurementError):
+        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+
+
+def test_run_model_ngspice_error_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+    def run(command, cwd, stdout, stderr, check):
+        stdout.write("Error: unknown model type readout_model\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(model_bench.subprocess, "run", run)
+    with pytest.raises(trim_bench.SimulationError):
+        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+
+
+def part(error, span=0.08):
+    """Gain of a part with a planted error and a trim of the given span, code 8 as reference."""
+    step = span / 15
+    return lambda code: 1000.0 * (1 + error) / (1 - (code - 8) * step)
+
+
+@pytest.mark.parametrize("error, code", [(0.03, 2), (-0.03, 14)])
+def test_search_lands_within_one_percent(error, code):
+    print("planted error %+.0f%%" % (100 * error))
+    found, gain, off = trim_model.trimmed_error(part(error), log=None)
+    assert found == code
+    assert off < 1.0
+    assert off == pytest.approx(100 * abs(gain / 1000 - 1))
+
+
+def test_short_trim_span_reports_its_error():
+    # A trim of +/-0.4% leaves most of +3% in place: the nearest code is 0, at about 2.6%.
+    found, gain, off = trim_model.trimmed_error(part(0.03, span=0.008), log=None)
+    assert found == 0
+    assert off == pytest.approx(100 * (1.03 / (1 + 8 * 0.008 / 15) - 1), rel=1e-6)
+    assert off > 1.0
+
+
+def test_search_garbled_measurement_fails():
+    def garbled(code):
+        raise measure.MeasurementError("high level is not above low level in the expected phase")
+    with pytest.raises(measure.MeasurementError):
+        trim_model.trimmed_error(garbled, log=None)
+
+
+def test_trim_model_main_fails_on_a_garbled_model_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model_bench, "block_parameters", lambda work: dict(IDEAL))
+    monkeypatch.setattr(model_bench, "compile_model", lambda folder: "x.osdi")
+
+    def run_model(folder, params, osdi, trimcode=8):
+        raise measure.MeasurementError("a level is missing")
+    monkeypatch.setattr(model_bench, "run_model", run_model)
+    with pytest.raises(measure.MeasurementError):
+        trim_model.main()
+
+
+def test_input_noise_levels():
+    print("seeded white and 1/f noise, 20 ns grid")
+    step, density, corner = 20e-9, 14e-9, 1e6
+    time, white, flicker = model_bench.input_noise(2e-3, step, density, corner, seed=3)
+    assert time[1] - time[0] == pytest.approx(step)
+    assert white.std() == pytest.approx(density * numpy.sqrt(0.5 / step), rel=0.01)
+
+    # averaged periodogram: the 1/f part meets the white one at the corner and is 10 dB up a decade below
+    segments = 50
+    length = white.size // segments
+    frequency = numpy.fft.rfftfreq(length, step)
+
+    def density_at(signal, f):
+        blocks = signal[:segments * length].reshape(segments, length)
+        power = (numpy.abs(numpy.fft.rfft(blocks, axis=1)) ** 2).mean(axis=0) * 2 * step / length
+        band = (frequency > f / 1.25) & (frequency < f * 1.25)
+        return numpy.sqrt(power[band].mean())
+
+    assert density_at(white, corner) == pytest.approx(density, rel=0.1)
+    assert density_at(flicker, corner) == pytest.approx(density, rel=0.1)
+    assert density_at(flicker, corner / 10) == pytest.approx(density * numpy.sqrt(10), rel=0.15)
+
+
+def test_input_noise_repeats_with_its_seed():
+    first = model_bench.input_noise(1e-5, 20e-9, 14e-9, 1e6, seed=1)
+    again = model_bench.input_noise(1e-5, 20e-9, 14e-9, 1e6, seed=1)
+    other = model_bench.input_noise(1e-5, 20e-9, 14e-9, 1e6, seed=2)
+    assert numpy.array_equal(first[1], again[1]) and numpy.array_equal(first[2], again[2])
+    assert not numpy.array_equal(first[1], other[1])
+
+
+def chopped_samples(periods, sigma, seed=5, amplitude=0.4):
+    """Held samples of a chopped step, ten a half period, high half first, with white noise."""
+    level = numpy.tile(numpy.repeat([amplitude / 2, -amplitude / 2], 10), periods)
+    return level + numpy.random.default_rng(seed).standard_normal(level.size) * sigma
+
+
+def test_phase_differences_known_noise():
+    differences = model_bench.phase_differences(chopped_samples(4100, 0.01), skip=100)
+    assert differences.size == 4000
+    assert differences.mean() == pytest.approx(0.4, abs=1e-3)
+    # two means of five independent samples
+    assert differences.std(ddof=1) == pytest.approx(0.01 * numpy.sqrt(2 / 5), rel=0.05)
+
+
+def test_phase_differences_refuse_bad_records():
+    with pytest.raises(measure.MeasurementError):
+        model_bench.phase_differences(-chopped_samples(300, 0.01), skip=100)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.phase_differences(chopped_samples(105, 0.01), skip=100)
+    samples = chopped_samples(300, 0.01)
+    samples[2000] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        model_bench.phase_differences(samples, skip=100)
+
+
+def test_model_record_short(tmp_path, osdi, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("0.3 ms model record without noise")
+    time = numpy.arange(0, 0.31e-3, 20e-9)
+    differences = model_bench.run_record(str(tmp_path), IDEAL, osdi, (time, 0 * time), stop=0.3e-3)
+    assert differences.size == 199
+    assert differences.mean() == pytest.approx(0.4, rel=3e-3)
+    assert differences.std() < 1e-4

@@ -93,7 +93,7 @@ The noise row is an estimate from `.noise` with the sampling switch held closed,
 
 ## Using it
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with
+The project needs ngspice, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`), the SKY130 PDK under `PDK_ROOT`, Python 3 with
 NumPy, and the sign-off command `signoff`, which runs the benches at the corners of the locked limits
 files and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in
@@ -130,6 +130,7 @@ Both `make` and `make test` install the Python packages they use. `bash .ci/run`
 | corners/ | the crossed corners, a configuration that only `make crossed` uses |
 | benches/ | one ngspice deck an analysis, named after the figures it prints |
 | rtl/ | readout_ctrl, its self-checking bench and its reset test |
+| model/ | the Verilog-A model of the chain and its decks |
 | flow/ | the OpenROAD flow's configuration for readout_ctrl and the script that runs it |
 | readout/ | the held-sample gain measurement, the trim search, the trim bench and the schematic op bench |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |

@@ -200,6 +200,14 @@ The same benches, with the chain added, were run again on the mended design (`ma
 | loop_gain_input (at least 300) | 395.9 | 616.6 | 507.3 | 496 | 426.8 | 539.4 | 338.1 | 323.9 | 551.1 | 422.1 |
 | startup_input (at most 10) | 0.0004373 | 0.0003007 | 0.0001322 | 0.0002563 | 0.0006696 | 0.0003381 | 0.0005051 | 0.0003002 | 0.0002106 | 0.0002399 |
 
+## Behavioural model
+
+**The first cells deck printed a gain with no value.** `let value = r3[0]` indexed a scalar after a one-point `ac lin 1`, and the bench's figure reader refused the blank value, so the bench exited 1. The deck reads the scalar itself.
+
+**The model reads 0.4% below the transistor chain.** The model gives 995.88 against 1000.07 at tt and 994.24 against 998.29 at ss_cold (model bench). The transistor chain's own AC midband at 100 kHz is 996.19, so the gap lies between the AC gain and the held samples of the transistor chain, most likely in the sampling switch's signal-dependent charge injection, which the model bench's switch lacks. It is inside the 2% row and is left as it is.
+
+**The stretch row model_flicker reads 1.47.** The 10 ms record at tt gives 26.48 mV with white noise alone and 38.84 mV with 1/f noise of 1 MHz corner (model_record). Subtracting adjacent 500 ns phases passes the band near 1 MHz and its odd harmonics, where a 1 MHz corner puts as much 1/f noise as white noise, so only the flicker well below the chop rate cancels. A NumPy estimate of the same seeded noise through three ideal poles and the same demodulation, without the servo, gives 1.49, so the figure is not a fault of the model.
+
 ## Column controller
 
 **The bench's first reset check saw every output unknown at 7 ns.** rst_n was declared with an initial 0, which gives Icarus no falling edge, so the asynchronous reset acted only at the first clock edge. The bench and the reset test now start rst_n unknown and drive it low at 1 ns, as a power-up reset does.
