@@ -124,27 +124,33 @@ def compile_model(folder):
     return target
 
 
+def run_deck(folder, name, title, body, record, what):
+    """Write and run one model deck in its folder; return the path of the record it writes."""
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write("* %s\n" % title + body)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    # a stale record must not stand in for this run's
+    record = os.path.join(folder, record)
+    if os.path.exists(record):
+        os.remove(record)
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    log_text = open(os.path.join(folder, "ngspice.log")).read()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
+        raise trim_bench.SimulationError("ngspice failed on the %s, see %s" % (what, folder))
+    return record
+
+
 def run_model(folder, params, osdi, trimcode=8):
     """One chain record of the model; returns its settled gain."""
     os.makedirs(folder, exist_ok=True)
     write_parameters(params, os.path.join(folder, "model_params.spice"))
     body = deck_body(MODEL_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
     body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
-    with open(os.path.join(folder, "chain.sp"), "w") as handle:
-        handle.write("* model chain record\n" + body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-
-    # a stale record must not stand in for this run's
-    record = os.path.join(folder, "chain.txt")
-    if os.path.exists(record):
-        os.remove(record)
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    log_text = open(os.path.join(folder, "ngspice.log")).read()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
-        raise trim_bench.SimulationError("ngspice failed on the model, see %s" % folder)
+    record = run_deck(folder, "chain.sp", "model chain record", body, "chain.txt", "model")
     time, value = measure.read_wrdata(record)
     return measure.record_gain(time, value, trim_bench.FIRST_EDGE, trim_bench.STEP)
 
@@ -197,20 +203,7 @@ def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH):
     body, count = re.subn(r"^tran 50n \S+$", "tran 50n %g" % stop, body, flags=re.M)
     if count != 1:
         raise ModelError("%s has no single tran line" % RECORD_DECK)
-    with open(os.path.join(folder, "record.sp"), "w") as handle:
-        handle.write("* model long record\n" + body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-
-    record = os.path.join(folder, "record.txt")
-    if os.path.exists(record):
-        os.remove(record)
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    log_text = open(os.path.join(folder, "ngspice.log")).read()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
-        raise trim_bench.SimulationError("ngspice failed on the model record, see %s" % folder)
+    record = run_deck(folder, "record.sp", "model long record", body, "record.txt", "model record")
 
     # The deck prints on a 50 ns grid, and each grid point lies in the hold phase 5 ns
     # before a sampling edge.
