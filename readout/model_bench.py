@@ -19,8 +19,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 CELL_FIGURES = ("a1", "a2_hi", "a3_hi", "asf", "fp1", "fp2_hi", "fp3_hi", "a3_code0", "a3_code15",
                 "a2_lo", "a3_lo", "fp2_lo", "fp3_lo")
+AID_POINTS = 4
 SERVO_FIGURES = ("c_int", "itail_boost0", "gm1_boost0", "gm2_boost0", "fav_boost0",
-                 "itail_boost1", "gm1_boost1", "fav_boost1", "range")
+                 "itail_boost1", "gm1_boost1", "fav_boost1", "range") + tuple(
+                     "aid_%s%d" % (kind, k) for k in range(AID_POINTS) for kind in "vi")
+# the slew aid's onset width, a shape constant of the model
+AID_WIDTH = 0.005
 # long record: input noise near the noise row's tt figure, 1/f corner, grid, seed
 NOISE_DENSITY = 14e-9
 FLICKER_CORNER = 1e6
@@ -28,6 +32,14 @@ NOISE_STEP = 20e-9
 RECORD_LENGTH = 10e-3
 RECORD_SEED = 1
 SETTLE_PERIODS = 100
+# Long records hold record.sp's sampler closed and print where it would open, 31 ns into each
+# 50 ns clock period and 24 ns before the next rising edge.
+SAMPLER_CLOCK = "vclk clk 0 pulse(0 {vdd} 5n 2n 2n 23n 50n)"
+TRACK_END = 31e-9
+TRACK_GUARD = 24e-9
+# Without clock edges the solver takes long steps, so cap them: at 5 ns a sample differs from
+# the clocked record's by about 0.5 mV rms, against some 40 mV of noise.
+MAX_STEP = 5e-9
 # gain_cell's feedback resistance from the 20 dB and 0 dB taps, 20 and 11 units of 5 kOhm
 TAP_TRANSRESISTANCE = (100e3, 55e3)
 
@@ -70,6 +82,38 @@ def figures(log_text, prefix, names):
     return {name: found[name] for name in names}
 
 
+def softplus(x, width=AID_WIDTH):
+    """A smooth max(x, 0), as the model writes it."""
+    return numpy.maximum(x, 0) + width * numpy.log1p(numpy.exp(-numpy.abs(x) / width))
+
+
+def slew_aid(volts, amps):
+    """Fit the aid law aid_max (tanh(softplus(v - vth) / vs) - tanh(softplus(-v - vth) / vs)).
+
+    volts are the averaged inputs and amps the aid's currents (the gm1 pair's share taken out).
+    Returns (aid_max, aid_vth, aid_vs).
+    """
+    volts = numpy.asarray(volts, dtype=float)
+    amps = numpy.asarray(amps, dtype=float)
+    if volts.size < 3 or volts.shape != amps.shape:
+        raise ModelError("the slew aid needs three or more points, with a current each")
+    if not numpy.all(numpy.diff(volts) > 0) or not numpy.all(numpy.diff(amps) > 0):
+        raise ModelError("the slew aid's current does not rise with its input: %s A at %s V"
+                         % (numpy.array2string(amps, precision=3), numpy.array2string(volts, precision=3)))
+
+    # least squares on a grid of threshold and scale, aid_max in closed form
+    vth = numpy.arange(0.0, volts[-1], 0.001)[:, None, None]
+    vs = numpy.arange(0.005, 0.5, 0.001)[None, :, None]
+    basis = numpy.tanh(softplus(volts - vth) / vs) - numpy.tanh(softplus(-volts - vth) / vs)
+    scale = (basis @ amps) / numpy.sum(basis ** 2, axis=2)
+    residuals = numpy.sum((scale[:, :, None] * basis - amps) ** 2, axis=2)
+    row, column = numpy.unravel_index(numpy.argmin(residuals), residuals.shape)
+    residual, scale, vth, vs = residuals[row, column], scale[row, column], vth[row, 0, 0], vs[0, column, 0]
+    if math.sqrt(residual / volts.size) > 0.05 * amps[-1]:
+        raise ModelError("the slew aid does not follow the model's law: rms misfit %.3g A" % math.sqrt(residual / volts.size))
+    return scale, vth, vs
+
+
 def parameters(cells, servo):
     """Model parameters from the cell and servo figures."""
     # trim step from both ends of the trim, gain as 1 / (1 - (code - 8) step)
@@ -80,6 +124,13 @@ def parameters(cells, servo):
                          % (cells["a3_code0"], cells["a3_hi"], cells["a3_code15"]))
 
     tau = 1 / (2 * math.pi * servo["fav_boost0"])
+
+    # slew aid: the measured current less the gm1 pair's own in boost
+    tail = servo["itail_boost0"] * servo["gm1_boost1"] / servo["gm1_boost0"]
+    volts = numpy.array([servo["aid_v%d" % k] for k in range(AID_POINTS)])
+    amps = numpy.array([servo["aid_i%d" % k] for k in range(AID_POINTS)])
+    amps = amps - tail * numpy.tanh(servo["gm1_boost1"] * volts / tail)
+    aid_max, aid_vth, aid_vs = slew_aid(volts, amps)
     params = {
         "a1": cells["a1"], "fp1": cells["fp1"],
         "a2_hi": cells["a2_hi"], "a2_lo": cells["a2_lo"],
@@ -100,6 +151,7 @@ def parameters(cells, servo):
         "gm2": servo["gm2_boost0"],
         # range is one side's current, and gm2 drives the difference of both sides
         "irange": 2 * servo["range"],
+        "aid_max": aid_max, "aid_vth": aid_vth, "aid_vs": aid_vs,
     }
     return params
 
@@ -124,8 +176,11 @@ def compile_model(folder):
     return target
 
 
-def run_deck(folder, name, title, body, record, what):
-    """Write and run one model deck in its folder; return the path of the record it writes."""
+def run_deck(folder, name, title, body, record, what, benign=None):
+    """Write and run one model deck in its folder; return the path of the record it writes.
+
+    Error lines that match the pattern `benign` are left for the caller to judge.
+    """
     with open(os.path.join(folder, name), "w") as handle:
         handle.write("* %s\n" % title + body)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -139,7 +194,10 @@ def run_deck(folder, name, title, body, record, what):
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, check=False)
     log_text = open(os.path.join(folder, "ngspice.log")).read()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
+    failed = [line for line in log_text.splitlines()
+              if re.match(r"\s*Error|.*simulation\(s\) aborted|.*doAnalyses", line)
+              and not (benign and re.match(benign, line))]
+    if result.returncode != 0 or failed:
         raise trim_bench.SimulationError("ngspice failed on the %s, see %s" % (what, folder))
     return record
 
@@ -190,25 +248,47 @@ def phase_differences(samples, per_half=10, window=measure.WINDOW, skip=SETTLE_P
     return differences
 
 
-def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH):
+def record_body(stop, osdi, trimcode=8):
+    """record.sp at one trim code, with the sampler held closed and a grid on its opening instants."""
+    body = deck_body(RECORD_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    # Hold the sampler closed and print the output where the switch would open, because the
+    # clock's edges cost three quarters of the CPU. Closed, outp follows the model's follower
+    # with 0.35 ns (150 Ohm and 200 Ohm into 1 pF), so each printed point is the held sample.
+    replacements = (
+        (r"^pre_osdi readout\.osdi$", "pre_osdi %s" % os.path.abspath(osdi)),
+        (r"^%s$" % re.escape(SAMPLER_CLOCK), "vclk clk 0 {vdd}"),
+        (r"^tran 50n \S+$", "tran 50n %g %g %g" % (stop, TRACK_END, MAX_STEP)),
+    )
+    for pattern, line in replacements:
+        body, count = re.subn(pattern, line, body, flags=re.M)
+        if count != 1:
+            raise ModelError("%s has no single line matching %s" % (RECORD_DECK, pattern))
+    return body
+
+
+def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=False):
     """One long record of the model with `noise` (time, value) in series with the input.
 
-    Returns the chop-phase differences of the held samples.
+    The sampler is held closed unless `clocked`. Returns the chop-phase differences of the held samples.
     """
     os.makedirs(folder, exist_ok=True)
     write_parameters(params, os.path.join(folder, "model_params.spice"))
     numpy.savetxt(os.path.join(folder, "noise.txt"), numpy.column_stack(noise), fmt="%.9g")
-    body = deck_body(RECORD_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
-    body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
-    body, count = re.subn(r"^tran 50n \S+$", "tran 50n %g" % stop, body, flags=re.M)
-    if count != 1:
-        raise ModelError("%s has no single tran line" % RECORD_DECK)
+    if clocked:
+        body = deck_body(RECORD_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
+        body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
+        body, count = re.subn(r"^tran 50n \S+$", "tran 50n %g" % stop, body, flags=re.M)
+        if count != 1:
+            raise ModelError("%s has no single tran line" % RECORD_DECK)
+    else:
+        body = record_body(stop, osdi)
     record = run_deck(folder, "record.sp", "model long record", body, "record.txt", "model record")
 
-    # The deck prints on a 50 ns grid, and each grid point lies in the hold phase 5 ns
-    # before a sampling edge.
+    # Clocked, the deck prints on a 50 ns grid 5 ns before each sampling edge, in the hold phase.
     time, value = measure.read_wrdata(record)
-    samples = measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=5e-9)
+    guard = 5e-9 if clocked else TRACK_GUARD
+    samples = measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=guard)
     return phase_differences(samples)
 
 
