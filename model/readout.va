@@ -45,6 +45,10 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     parameter real irange = 24e-6 from (0:inf);
     parameter real boost_gm1 = 3.6 from (0:inf);
     parameter real boost_av = 0.5 from (0:inf);
+    parameter real aid_max = 100e-9 from [0:inf);
+    parameter real aid_vth = 0.07 from [0:inf);
+    parameter real aid_vs = 0.09 from (0:inf);
+    parameter real aid_vw = 0.005 from (0:inf);
     parameter real gleak = 1e-15 from [0:inf);
 
     // input-referred offset and white noise
@@ -57,6 +61,7 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     real half, g0, g1, bst, code, vin;
     real ga2, gp2, grt, ga3, gp3;
     real i1, vint, i2, gm1_code, tail_code, tav;
+    real excess_p, excess_n, iaid;
 
     analog begin
         // decode the pins as smooth levels
@@ -91,8 +96,16 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
         tail_code = itail * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
         gm1_code = gm1 * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
         i1 = tail_code * tanh(gm1_code * V(av) / tail_code);
-        I(vc) <+ ddt(c_int * V(vc)) - i1 + gleak * V(vc);
-        vint = V(vc) + rz * i1;
+
+        // boost's slew aid: no current inside +/- aid_vth, then up to aid_max
+        excess_p = V(av) - aid_vth;
+        excess_n = -V(av) - aid_vth;
+        excess_p = max(excess_p, 0) + aid_vw * ln(1 + exp(-abs(excess_p) / aid_vw));
+        excess_n = max(excess_n, 0) + aid_vw * ln(1 + exp(-abs(excess_n) / aid_vw));
+        iaid = bst * aid_max * (tanh(excess_p / aid_vs) - tanh(excess_n / aid_vs));
+
+        I(vc) <+ ddt(c_int * V(vc)) - i1 - iaid + gleak * V(vc);
+        vint = V(vc) + rz * (i1 + iaid);
         i2 = irange * tanh(gm2 * vint / irange);
 
         // gain_cell, with the servo current through its transresistance

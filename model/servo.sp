@@ -1,5 +1,5 @@
 model parameters: offset servo at code 11
-.param b0=1 b1=1 bst=0 gain=99.75 vdc=0
+.param b0=1 b1=1 bst=0 gain=99.75 vdc=0 vstep=0
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ efb fb 0 srvp srvn 1
 rfz fb fbz 1e9
 cfz fbz 0 1
 vac xac 0 dc 0 ac 1
-vdc xdc 0 {vdc}
+vdc xdc 0 dc {vdc} pwl(0 0 1u {vstep})
 bsen sd 0 v=0.6*tanh((-{gain}*v(fbz)+v(xdc)+v(xac))/0.6)
 vcm cm 0 0.45
 esp senp cm sd 0 0.5
@@ -79,5 +79,25 @@ op
 let ineg = (v(srvp)-v(srvn))/2e4
 let range = min(abs($ipos), abs(ineg))
 echo "servo_range = $&range"
+
+* slew aid in boost: integrator slope with no feedback, an input step and the averager settled
+alterparam bst=1
+alterparam vdc=0
+set k = 0
+foreach step 0.08 0.1 0.15 0.3
+  alterparam vstep=$step
+  reset
+  tran 0.2u 70u
+  let dint = v(xdut.xcore.intp)-v(xdut.xcore.intn)
+  let dav = v(xdut.xcore.avp)-v(xdut.xcore.avn)
+  meas tran v1 find dint at=50u
+  meas tran v2 find dint at=70u
+  meas tran vav find dav at=60u
+  let iaid = $cint*(v2-v1)/20u
+  echo "servo_aid_v$k = $&vav"
+  echo "servo_aid_i$k = $&iaid"
+  let next = $k + 1
+  set k = "$&next"
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 // Column controller
 module readout_ctrl #(
-    parameter int BOOST_CYCLES = 4096
+    parameter int BOOST_CYCLES = 16384
 ) (
     input  logic       clk,
     input  logic       rst_n,

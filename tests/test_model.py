@@ -84,6 +84,38 @@ def test_servo_parameters():
     assert params["rz"] == pytest.approx(tau / 6.118e-11)
     assert params["boost_gm1"] == pytest.approx(3.20954 / 1.01577)
     assert params["boost_av"] == pytest.approx(7807.04 / 15491)
+    # about 97 nA of aid beyond 0.07 V, from the tt log
+    assert params["aid_max"] == pytest.approx(97e-9, rel=0.05)
+    assert params["aid_vth"] == pytest.approx(0.071, abs=0.005)
+
+
+def aid_law(volts, scale, threshold, width):
+    softplus = model_bench.softplus
+    return scale * (numpy.tanh(softplus(volts - threshold) / width)
+                    - numpy.tanh(softplus(-volts - threshold) / width))
+
+
+@pytest.mark.parametrize("scale, threshold, width", [(100e-9, 0.07, 0.09), (50e-9, 0.03, 0.2)])
+def test_slew_aid_fit_known_law(scale, threshold, width):
+    volts = numpy.array([0.08, 0.1, 0.15, 0.3])
+    print("fitting the aid law to four points of %g A, %g V, %g V" % (scale, threshold, width))
+    fitted = model_bench.slew_aid(volts, aid_law(volts, scale, threshold, width))
+    assert fitted[0] == pytest.approx(scale, rel=0.02)
+    assert fitted[1] == pytest.approx(threshold, abs=0.002)
+    assert fitted[2] == pytest.approx(width, abs=0.003)
+
+
+def test_slew_aid_refuses_bad_points():
+    volts = numpy.array([0.08, 0.1, 0.15, 0.3])
+    amps = aid_law(volts, 100e-9, 0.07, 0.09)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.slew_aid(volts, amps[::-1])
+    with pytest.raises(model_bench.ModelError):
+        model_bench.slew_aid(volts[:2], amps[:2])
+    with pytest.raises(model_bench.ModelError):
+        model_bench.slew_aid(volts, numpy.array([10e-9, numpy.nan, 60e-9, 90e-9]))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.slew_aid(volts, amps[:3])
 
 
 def test_planted_error_moves_the_input_cell_only():

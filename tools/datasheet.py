@@ -9,12 +9,12 @@ import numpy
 
 sys.path.insert(0, os.getcwd())
 
-from readout import measure  # noqa: E402
+from readout import measure, settle_model  # noqa: E402
 
 CONFIG = "tools/curves.toml"
 WORK = "build/datasheet"
 OUT = "doc/datasheet"
-TT_BENCHES = ["curve_gain_ac", "curve_noise", "curve_trim", "chain"]
+TT_BENCHES = ["curve_gain_ac", "curve_noise", "curve_trim", "chain", "settle_model"]
 THD_CORNER = "ss_cold"
 TRIM_CODES = 16
 
@@ -131,6 +131,28 @@ def plot_all():
     axis.set_xlabel("trim code")
     axis.set_ylabel("gain")
     save(fig, "trim.png")
+
+    # gain-change settling on the model under readout_ctrl
+    time, vout, boost, gain0, _ = settle_model.read_record(
+        os.path.join(run_folder("settle_model", "tt"), "settle", "settle.txt"))
+    at, offset = settle_model.offsets(time, vout)
+    changes = numpy.sort(numpy.concatenate([settle_model.crossings(time, gain0, gain0.max() / 2, rising)
+                                            for rising in (True, False)]))
+    if changes.size != 2:
+        raise DatasheetError("the settle record holds %d gain changes, not 2" % changes.size)
+    fig, axis = figure(pyplot, "Offset after a gain change, 4 mV at the input, tt (model)")
+    for change, label in zip(changes, ("00 to 11", "11 to 00")):
+        ends = settle_model.crossings(time, boost, boost.max() / 2, rising=False)
+        end = ends[ends > change][0]
+        span = (at > change) & (at < end + 100e-6)
+        axis.plot((at[span] - change) * 1e6, numpy.abs(offset[span]) * 1e3, label=label)
+    axis.axvline((end - change) * 1e6, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_yscale("log")
+    axis.set_ylim(0.01, 5000)
+    axis.set_xlabel("time after the change (us), boost ends at the dashed line")
+    axis.set_ylabel("|offset| (mV)")
+    axis.legend(fontsize=8)
+    save(fig, "settle.png")
     pyplot.close("all")
 
 
