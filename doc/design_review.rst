@@ -31,13 +31,16 @@ names the bench or row that covers the finding; where that part is not built yet
        260 mV of output offset.
      - blocks
      - RC averager ahead of gm1; the model's gm1 follows a tanh law.
-     - servo_signal (row ``servo_signal``). The 10 ms model record is not built yet.
+     - servo_signal (row ``servo_signal``); a 10 ms model record with a full-scale chopped step and
+       gm1's loads 5% apart (row ``servo_mismatch``, model_record).
    * - R4
      - K changes 18 times with the gain code, so a short boost leaves 22 to 106 mV at the reset gain.
      - blocks the reset and gain-change sequences
-     - gm1's tail scaled with the gain code; boost count from the boost loop's settling.
-     - ac prints the high-pass corner at all four codes (row ``highpass_codes``). The settle bench
-       comes with the control logic and is not built yet.
+     - gm1's tail scaled with the gain code; boost count from the boost loop's settling (16384
+       cycles, see I4).
+     - ac prints the high-pass corner at all four codes (row ``highpass_codes``); the gain changes 00
+       to 11 and 11 to 00 on the model under readout_ctrl (rows ``settle_model`` and
+       ``boost_margin``).
    * - R5
      - At 0 dB the OTA input sees 27.5 kOhm and 50 to 100 fF, a pole near the loop crossover: 25 to
        39 deg of margin.
@@ -102,8 +105,9 @@ shows it, or is listed where its part is not built.
        spread test on raw samples refuses a healthy part, and five samples leave 5% rms of gain error.
      - The measurement averages each of the five sample positions over every chop period of the record
        and applies the spread test to those averages.
-     - tests/test_measure.py (2000 noisy periods). The trim on the model with input noise is not built
-       yet.
+     - tests/test_measure.py (2000 noisy periods); the trim search on the model with the input noise
+       of .noise and the source's own, 3000 periods a trial (rows ``trim_noise_plus`` and
+       ``trim_noise_minus``, tt).
    * - S2
      - After a gain change from 00 to 11 with a 4 mV input offset, C_int must move about 190 mV, and at
        boost's current limit it moves 27 mV in 205 us.
@@ -218,9 +222,10 @@ Figures name the bench and corner that made them; the rows are in the README's r
        loop's own mismatch (about 9 mV sigma), so in about one part in four it stays on through boost
        and its 12% mirror mismatch puts about 5 mV on the output at code 11.
      - margin at risk
-     - None yet: the aid should turn on from the common-mode amplifier's saturation, and a 30-seed boost
-       start-up should show it.
-     - listed with the settle row on signoff/pending.
+     - None: with boost held at code 11 the 30 seeds at ss_cold give 0.06 to 2.97 mV of output offset,
+       against 0.01 to 2.88 mV without boost in the same seeds (mismatch_op at boosted=1, signoff sim at
+       ss_cold), so the aid's mirror adds at most about 0.1 mV.
+     - row ``yield_offset_boost``.
    * - I2
      - ota_se's cascode-bias diode (0.78/1 um) set the load mirror's Vsd with 12 mV of threshold sigma
        against 7 mV of headroom margin.
@@ -257,16 +262,18 @@ Figures name the bench and corner that made them; the rows are in the README's r
      - With the corner halved, the boost crossover falls from about 5 to about 2.5 kHz, so the
        4096-cycle boost of the plan no longer has margin for the re-null after reset or a gain change
        (estimated 7 mV at tt and 20 mV at ss_cold at the end of boost).
-     - margin at risk
-     - None yet: the boost count is to be taken from the model's settling, and the gain change run
-       once on transistors (make settle).
-     - the settle row on signoff/pending.
+     - blocks the gain-change sequence
+     - Confirmed on the model: a 4096-cycle boost left 23.7 mV at tt and 35.9 mV at ss_cold. BOOST_CYCLES
+       is 16384 (819 us), and the slowest settling to within 5 mV, under a held boost, is 528 us at
+       ss_cold (doc/design_notes.md, "Behavioural model").
+     - rows ``settle_model`` and ``boost_margin`` (model under readout_ctrl); ``make settle`` on
+       transistors at tt.
    * - I5
      - The doubled slew-aid mirror raises the residual of case I1 (an aid left on through boost) to
        about 7 mV, which decays half as fast after boost.
      - margin at risk
-     - None yet, as I1.
-     - the settle row on signoff/pending.
+     - None, as I1: the aid's state adds at most about 0.1 mV over the 30 seeds.
+     - row ``yield_offset_boost``.
    * - I6
      - The second slew-aid unit adds off-state PMOS leakage to each integrator plate.
      - margin at risk

@@ -50,6 +50,8 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     parameter real aid_vs = 0.09 from (0:inf);
     parameter real aid_vw = 0.005 from (0:inf);
     parameter real gleak = 1e-15 from [0:inf);
+    // gm1's output offset current, as from a mismatch of its loads
+    parameter real ioff1 = 0.0;
 
     // input-referred offset and white noise
     parameter real vos = 0.0;
@@ -104,8 +106,8 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
         excess_n = max(excess_n, 0) + aid_vw * ln(1 + exp(-abs(excess_n) / aid_vw));
         iaid = bst * aid_max * (tanh(excess_p / aid_vs) - tanh(excess_n / aid_vs));
 
-        I(vc) <+ ddt(c_int * V(vc)) - i1 - iaid + gleak * V(vc);
-        vint = V(vc) + rz * (i1 + iaid);
+        I(vc) <+ ddt(c_int * V(vc)) - i1 - iaid - ioff1 + gleak * V(vc);
+        vint = V(vc) + rz * (i1 + iaid + ioff1);
         i2 = irange * tanh(gm2 * vint / irange);
 
         // gain_cell, with the servo current through its transresistance

@@ -32,6 +32,10 @@ NOISE_STEP = 20e-9
 RECORD_LENGTH = 10e-3
 RECORD_SEED = 1
 SETTLE_PERIODS = 100
+# full-scale record with gm1's loads mismatched: its offset over the last 1000 chop periods
+LOAD_MISMATCH = 0.05
+FULL_SCALE_STEP = "0.8m"
+OFFSET_PERIODS = 1000
 # Long records hold record.sp's sampler closed and print where it would open, 31 ns into each
 # 50 ns clock period and 24 ns before the next rising edge.
 SAMPLER_CLOCK = "vclk clk 0 pulse(0 {vdd} 5n 2n 2n 23n 50n)"
@@ -248,9 +252,9 @@ def phase_differences(samples, per_half=10, window=measure.WINDOW, skip=SETTLE_P
     return differences
 
 
-def record_body(stop, osdi, trimcode=8):
+def record_body(stop, osdi, trimcode=8, **params):
     """record.sp at one trim code, with the sampler held closed and a grid on its opening instants."""
-    body = deck_body(RECORD_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
+    body = deck_body(RECORD_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"), **params)
 
     # Hold the sampler closed and print the output where the switch would open, because the
     # clock's edges cost three quarters of the CPU. Closed, outp follows the model's follower
@@ -267,29 +271,42 @@ def record_body(stop, osdi, trimcode=8):
     return body
 
 
-def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=False):
-    """One long record of the model with `noise` (time, value) in series with the input.
+def record_samples(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=False, **deck_params):
+    """Held samples of one long model record with `noise` (time, value) in series with the input.
 
-    The sampler is held closed unless `clocked`. Returns the chop-phase differences of the held samples.
+    The sampler is held closed unless `clocked`; deck_params set record.sp's .param lines.
     """
     os.makedirs(folder, exist_ok=True)
     write_parameters(params, os.path.join(folder, "model_params.spice"))
     numpy.savetxt(os.path.join(folder, "noise.txt"), numpy.column_stack(noise), fmt="%.9g")
     if clocked:
-        body = deck_body(RECORD_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
+        body = deck_body(RECORD_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"), **deck_params)
         body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
         body, count = re.subn(r"^tran 50n \S+$", "tran 50n %g" % stop, body, flags=re.M)
         if count != 1:
             raise ModelError("%s has no single tran line" % RECORD_DECK)
     else:
-        body = record_body(stop, osdi)
+        body = record_body(stop, osdi, **deck_params)
     record = run_deck(folder, "record.sp", "model long record", body, "record.txt", "model record")
 
     # Clocked, the deck prints on a 50 ns grid 5 ns before each sampling edge, in the hold phase.
     time, value = measure.read_wrdata(record)
     guard = 5e-9 if clocked else TRACK_GUARD
-    samples = measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=guard)
-    return phase_differences(samples)
+    return measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=guard)
+
+
+def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=False):
+    """Chop-phase differences of one long record, as record_samples takes it."""
+    return phase_differences(record_samples(folder, params, osdi, noise, stop, clocked))
+
+
+def settled_offset(samples, periods=OFFSET_PERIODS, per_half=10):
+    """Mean of the held samples over the last `periods` whole chop periods."""
+    count = periods * 2 * per_half
+    samples = numpy.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < count or not numpy.all(numpy.isfinite(samples[-count:])):
+        raise measure.MeasurementError("the record holds fewer than %d finite samples" % count)
+    return samples[-count:].mean()
 
 
 def main_record():
@@ -312,6 +329,15 @@ def main_record():
     print("noise_white_mv = %.5g" % plain_mv)
     print("noise_flicker_mv = %.5g" % both_mv)
     print("flicker_ratio = %.5g" % (both_mv / plain_mv))
+
+    # gm1's loads 5% apart (three sigma), full-scale chopped step, no noise
+    print("model_record: %g ms record, full-scale step, gm1's loads %g%% apart"
+          % (RECORD_LENGTH * 1e3, 100 * LOAD_MISMATCH))
+    # Loads of I/2 (1 +/- m/2) leave m I/4 a plate, which is m I/2 in the model's differential current.
+    planted = dict(params, ioff1=LOAD_MISMATCH * params["itail"] / 2)
+    samples = record_samples(os.path.join(work, "record_mismatch"), planted, osdi, (time, 0 * white),
+                             step=FULL_SCALE_STEP)
+    print("offset_mismatch_mv = %.5g" % abs(1e3 * settled_offset(samples)))
 
 
 def layout_state():

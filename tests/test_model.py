@@ -327,3 +327,22 @@ def test_model_record_short(tmp_path, osdi, monkeypatch):
     assert differences.size == 199
     assert differences.mean() == pytest.approx(0.4, rel=3e-3)
     assert differences.std() < 1e-4
+
+
+def test_settled_offset_cancels_the_chop():
+    periods = 1200
+    square = numpy.tile(numpy.r_[numpy.full(10, 0.2), numpy.full(10, -0.2)], periods)
+    ramp = 0.5 * numpy.exp(-numpy.arange(square.size) / 200.0)
+    print("mean of the last 1000 chop periods of a square on a 7 mV offset")
+    assert model_bench.settled_offset(square + 0.007 + ramp) == pytest.approx(0.007, abs=2e-5)
+    assert model_bench.settled_offset(square - 0.007) == pytest.approx(-0.007, abs=1e-12)
+
+
+def test_settled_offset_refuses_a_short_or_garbled_record():
+    samples = numpy.zeros(999 * 20)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.settled_offset(samples)
+    samples = numpy.zeros(1000 * 20)
+    samples[-3] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        model_bench.settled_offset(samples)

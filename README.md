@@ -93,7 +93,7 @@ The noise row is an estimate from `.noise` with the sampling switch held closed,
 
 ## Using it
 
-The project needs ngspice, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`), the SKY130 PDK under `PDK_ROOT`, Python 3 with
+The project needs ngspice with its Icarus co-simulation library (ivlng, for d_cosim), Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`), the SKY130 PDK under `PDK_ROOT`, Python 3 with
 NumPy, and the sign-off command `signoff`, which runs the benches at the corners of the locked limits
 files and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in
@@ -113,7 +113,7 @@ extraction.
 | `make layout` | draws gain_cell from layout/gain_cell.tcl into build/gds/gain_cell.gds |
 | `make doc/gain_cell_layout.png` | writes the layout picture with layout/plot.py (KLayout's Python module, `PYTHON_EXE`) |
 | `make crossed` | each block's shortest benches at the crossed corners of corners/crossed.toml, outside CI |
-| `make settle` | the 220 us gain-change transient of the settle bench at tt (about an hour) |
+| `make settle` | the gain change from 00 to 11 on transistors at tt under the 16384-cycle boost, an 830 us transient of about two hours |
 | `make logic` | runs readout_ctrl's self-checking bench and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on readout_ctrl at its slow and fast corners and prints the slacks |
 | `make datasheet` | writes the datasheet's curves (doc/datasheet/) with tools/datasheet.py, outside CI |
@@ -130,12 +130,12 @@ Both `make` and `make test` install the Python packages they use. `bash .ci/run`
 | corners/ | the crossed corners, a configuration that only `make crossed` uses |
 | benches/ | one ngspice deck an analysis, named after the figures it prints |
 | rtl/ | readout_ctrl, its self-checking bench and its reset test |
-| model/ | the Verilog-A model of the chain and its decks |
+| model/ | the Verilog-A model of the chain, its decks, and the wrapper that runs readout_ctrl beside it in ngspice |
 | flow/ | the OpenROAD flow's configuration for readout_ctrl and the script that runs it |
-| readout/ | the held-sample gain measurement, the trim search, the trim bench and the schematic op bench |
+| readout/ | the held-sample gain measurement, the trim search, the trim bench, the schematic op bench and the model's benches |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements and the trim search, and the planted faults |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the recorded attempts and the layout picture |
 | tools/ | the generators of the results table, the datasheet's curves and the gain_op bench |
 
-One bench carries no row, so `signoff run` leaves it out: settle, the long gain-change transient behind `make settle`. servo_block prints the servo's design figures (tails, gm1 and the predicted high-pass corner at each code, gm2, range, boost slew, and each servo node's current against the off-state leakage on it) and holds the leakage row.
+One bench carries no row, so `signoff run` leaves it out: settle, the long gain-change transient on transistors behind `make settle`. Its rows are held on the model by settle_model, in which readout_ctrl drives the model's pins through ngspice's d_cosim. servo_block prints the servo's design figures (tails, gm1 and the predicted high-pass corner at each code, gm2, range, boost slew, and each servo node's current against the off-state leakage on it) and holds the leakage row.

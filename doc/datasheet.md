@@ -48,9 +48,17 @@ The column controller rtl/readout_ctrl.sv drives gain0, gain1, trim0 to trim3 an
 | trim_req[3:0] | in | requested trim code, asynchronous |
 | gain0, gain1, trim0 to trim3, boost | out | to the macro's pins |
 
-Each request bit passes two synchroniser flops, and a new code is taken only when it has been stable for two clk cycles. During and after reset the outputs are gain 00 (20 dB), trim code 8 and boost high. Boost stays high for BOOST_CYCLES (4096, 205 us) after reset is released and after every gain change, and a gain change during boost restarts the count. A trim change is taken without boost.
+Each request bit passes two synchroniser flops, and a new code is taken only when it has been stable for two clk cycles. During and after reset the outputs are gain 00 (20 dB), trim code 8 and boost high. Boost stays high for BOOST_CYCLES (16384, 819.2 us) after reset is released and after every gain change, and a gain change during boost restarts the count. A trim change is taken without boost. Hold off reading the column until boost falls.
 
-With a 4096-cycle boost after a supply ramp and 4 mV of detector offset, the servo's integrator reaches its operating point within 20 mV by the end of boost, and the output offset is at most 5.3 mV 1 ms after the ramp, at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset). The gain change with a full-scale offset is not characterised yet on the present servo, whose boost loop crosses near 2.5 kHz, so BOOST_CYCLES may have to grow once it is.
+| Sequence | What the controller does |
+|---|---|
+| power-up | hold rst_n low until the supply and ibias are up, then release it; boost runs 16384 cycles at 20 dB |
+| gain change | change gain_req; six clk cycles later (300 ns) gain0 and gain1 move on a falling edge of clk and boost runs 16384 cycles |
+| trim change | change trim_req; the code moves on a falling edge of clk after it has been stable, with no boost |
+
+The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. Under a held boost the offset stays within 5 mV after at most 528 us (ss_cold, 00 to 11), so the 819 us boost has a margin of 1.55, and at its end the offset is under 1 mV at tt, ss_cold and ff_hot (rows settle_model and boost_margin). The curve below shows both changes at tt.
+
+The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within 20 mV by the end of a 4096-cycle boost, a quarter of the controller's, and the output offset is at most 5.3 mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset).
 
 ## Setting the trim
 
@@ -62,7 +70,7 @@ from readout import trim
 code, gain, measured = trim.search(measure)
 ```
 
-`measure(code)` must return the settled 60 dB gain at that code and raise on a bad record. readout/measure.py gives `record_gain(time, value, first_edge, step)`, which reads held samples and refuses a record that is missing, not finite, short of samples, in the wrong phase, or whose samples within a level spread by more than 2% of the step. The search keeps the code whose gain is nearest 1000 and raises `trim.TrimError` when that gain is more than one step (0.53%) from 1000. On the transistor chain the search lands on code 8 at tt, ss_cold and ff_hot, and the trimmed gain then stays within 998.3 to 1000.1 at those corners.
+`measure(code)` must return the settled 60 dB gain at that code and raise on a bad record. readout/measure.py gives `record_gain(time, value, first_edge, step)`, which reads held samples and refuses a record that is missing, not finite, short of samples, in the wrong phase, or whose samples within a level spread by more than 2% of the step. The search keeps the code whose gain is nearest 1000 and raises `trim.TrimError` when that gain is more than one step (0.53%) from 1000. On the transistor chain the search lands on code 8 at tt, ss_cold and ff_hot, and the trimmed gain then stays within 998.3 to 1000.1 at those corners. On the model with a planted gain error of +3% or -3% it lands within 0.27% of 1000 at every corner (rows trim_plus and trim_minus), and within 0.36% at tt when the input carries the chain's noise from .noise and the source's own, with 3000 chop periods a trial (rows trim_noise_plus and trim_noise_minus). With that noise a single chop period reads the gain to about 8%, so your `measure` should average at least 3000 periods when it trims a real part.
 
 ## Results
 
@@ -135,6 +143,8 @@ The noise spectrum is an estimate from `.noise` with the sampling switch held cl
 
 ![Gain against trim code](datasheet/trim.png)
 
-![gain_cell layout](gain_cell_layout.png)
+![Offset after a gain change](datasheet/settle.png)
 
-The gain-change settling curve comes with the gain-change characterisation.
+The settling curve is the model's, with readout_ctrl driving its pins, at tt. The offset is the mean of two chop periods of the follower output. The gain change on transistors is run outside CI by `make settle`.
+
+![gain_cell layout](gain_cell_layout.png)
