@@ -3,7 +3,7 @@ model gain change under readout_ctrl
 .param step=0.8m
 .param offset=4m
 .param tup=20u
-.param tdown=939.2u
+.param tdown=1439.2u
 .include model_params.spice
 
 vdd vdd 0 {vdd}
@@ -41,7 +41,7 @@ rsn sn inn 2.5k
 pre_osdi readout.osdi
 option interp
 save sfp sfn boost gain0 gain1
-tran 50n 1858.4u
+tran 50n 2858.4u
 let vout = v(sfp)-v(sfn)
 wrdata settle.txt vout v(boost) v(gain0) v(gain1)
 .endc

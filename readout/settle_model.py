@@ -18,6 +18,7 @@ BOOST_MARGIN = 1.25
 # offset as the mean of two chop periods of the output, read every 50 ns
 OFFSET_WINDOW = 40
 AFTER_BOOST = 10e-6
+NORMAL_TIME = 600e-6
 # d_cosim cannot take back a time step, so when ngspice rejects one after Icarus has run ahead, the
 # shim reports the gap. Icarus's state stays valid while the gap is short of a clock period,
 # because the requests change only at the two gain changes.
@@ -110,11 +111,12 @@ def run_settle(folder, params, osdi, cycles):
     model_bench.write_parameters(params, os.path.join(folder, "model_params.spice"))
     compile_controller(folder)
 
-    # up inside the reset boost, which it restarts, then each boost and 100 us of normal mode
+    # up inside the reset boost, which it restarts, then each boost and 600 us of normal mode, where
+    # a boost that ends early still settles within the record
     length = cycles * measure.SAMPLE_PERIOD
     up = 20e-6
-    down = up + length + 100e-6
-    stop = down + length + 100e-6
+    down = up + length + NORMAL_TIME
+    stop = down + length + NORMAL_TIME
     body = model_bench.deck_body(SETTLE_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"),
                                  tup="%.6gu" % (up * 1e6), tdown="%.6gu" % (down * 1e6))
     body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
