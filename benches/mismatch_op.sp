@@ -18,5 +18,11 @@ save outp outn sfp sfn
 op
 let offset_mv = abs(v(outp)-v(outn))*1e3
 print offset_mv
+
+* boost held, where the servo's slew aids may stay on at balance
+alter vbst dc = 0
+op
+let offset_boost_mv = abs(v(outp)-v(outn))*1e3
+print offset_boost_mv
 .endc
 .end

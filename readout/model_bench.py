@@ -1,5 +1,8 @@
 """Behavioural model against the transistor chain."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -32,6 +35,8 @@ NOISE_STEP = 20e-9
 RECORD_LENGTH = 10e-3
 RECORD_SEED = 1
 SETTLE_PERIODS = 100
+# block parameters shared by the model's benches of one run, by netlist and corner
+PARAMETER_CACHE = "build/model_parameters"
 # full-scale record with gm1's loads mismatched: its offset over the last 1000 chop periods
 LOAD_MISMATCH = 0.05
 FULL_SCALE_STEP = "0.8m"
@@ -347,7 +352,27 @@ def layout_state():
     return "extracted" if re.search(r"^\*\s*gain_cell, extracted", text, re.M | re.I) else "schematic"
 
 
-def block_parameters(work):
+def parameter_key():
+    """A digest of every file that the block parameters depend on at this corner."""
+    paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath(__file__),
+             CELLS_DECK, SERVO_DECK]
+    digest = hashlib.sha256()
+    done = set()
+    while paths:
+        path = paths.pop(0)
+        if path in done:
+            continue
+        done.add(path)
+        with open(path, "rb") as handle:
+            text = handle.read()
+        digest.update(path.encode() + b"\0" + text + b"\0")
+        # follow the project's own includes; the kit's files do not change within a run
+        includes = re.findall(r"^\.include\s+(\S+)", text.decode(errors="replace"), re.M)
+        paths += [name for name in includes if not os.path.isabs(name) or name.startswith(os.getcwd())]
+    return digest.hexdigest()[:24]
+
+
+def simulate_blocks(work):
     """Simulate the blocks at the corner and return the model's parameters."""
     print("model: each cell's gain and pole in the whole chain")
     log = trim_bench.simulate(deck_body(CELLS_DECK), os.path.join(work, "cells"))
@@ -355,7 +380,36 @@ def block_parameters(work):
     print("model: offset servo at code 11")
     log = trim_bench.simulate(deck_body(SERVO_DECK), os.path.join(work, "servo"))
     servo = figures(log, "servo_", SERVO_FIGURES)
-    params = parameters(cells, servo)
+    return parameters(cells, servo)
+
+
+def block_parameters(work, cache=PARAMETER_CACHE):
+    """The model's parameters at the corner, simulated once per netlist and shared by the model's benches.
+
+    The first bench to ask simulates the blocks while it holds a lock; the others wait and read its result.
+    """
+    os.makedirs(cache, exist_ok=True)
+    os.makedirs(work, exist_ok=True)
+    key = parameter_key()
+    stored = os.path.join(cache, key + ".json")
+    with open(os.path.join(cache, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(stored):
+            with open(stored) as handle:
+                try:
+                    params = json.load(handle)
+                except ValueError as error:
+                    raise ModelError("%s is not readable: %s" % (stored, error))
+            print("model: block parameters of this netlist and corner from %s, simulated by an earlier bench"
+                  % stored)
+        else:
+            params = simulate_blocks(work)
+            with open(stored + ".part", "w") as handle:
+                json.dump(params, handle)
+            os.replace(stored + ".part", stored)
+    if not isinstance(params, dict) or not all(isinstance(value, float) and math.isfinite(value)
+                                               for value in params.values()):
+        raise ModelError("%s holds a parameter that is not a finite number" % stored)
     for name, value in sorted(params.items()):
         print("model: %s %.6g" % (name, value))
     write_parameters(params, os.path.join(work, "model_params.spice"))

@@ -346,3 +346,61 @@ def test_settled_offset_refuses_a_short_or_garbled_record():
     samples[-3] = numpy.nan
     with pytest.raises(measure.MeasurementError):
         model_bench.settled_offset(samples)
+
+
+@pytest.fixture
+def key_files(tmp_path, monkeypatch):
+    """A header, a netlist and two block decks, one including a cell file, in a scratch project."""
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "trim.spice").write_text("r1 a b 1k\n")
+    (tmp_path / "cells.sp").write_text("* cells\n.include cells/trim.spice\n")
+    (tmp_path / "servo.sp").write_text("* servo\nr2 a b 2k\n")
+    (tmp_path / "header.spice").write_text("* tt\n.include /opt/kit/models.spice\n")
+    (tmp_path / "netlist.spice").write_text(".subckt x a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setattr(model_bench, "CELLS_DECK", "cells.sp")
+    monkeypatch.setattr(model_bench, "SERVO_DECK", "servo.sp")
+    return tmp_path
+
+
+def test_parameter_key_follows_the_project_files(key_files):
+    first = model_bench.parameter_key()
+    assert model_bench.parameter_key() == first
+    (key_files / "cells" / "trim.spice").write_text("r1 a b 1.1k\n")
+    second = model_bench.parameter_key()
+    assert second != first
+    (key_files / "netlist.spice").write_text(".subckt x a b c\n.ends\n")
+    assert model_bench.parameter_key() not in (first, second)
+
+
+def test_block_parameters_simulated_once(key_files, monkeypatch):
+    calls = []
+
+    def simulate(work):
+        calls.append(work)
+        return dict(IDEAL)
+
+    monkeypatch.setattr(model_bench, "simulate_blocks", simulate)
+    print("two benches ask for the block parameters of one netlist")
+    first = model_bench.block_parameters(str(key_files / "one"), cache=str(key_files / "cache"))
+    second = model_bench.block_parameters(str(key_files / "two"), cache=str(key_files / "cache"))
+    assert len(calls) == 1 and first == second == IDEAL
+    assert (key_files / "two" / "model_params.spice").read_text().startswith(".model readout_params")
+    (key_files / "netlist.spice").write_text(".subckt y a b\n.ends\n")
+    model_bench.block_parameters(str(key_files / "three"), cache=str(key_files / "cache"))
+    assert len(calls) == 2
+
+
+def test_block_parameters_refuse_a_garbled_store(key_files, monkeypatch):
+    monkeypatch.setattr(model_bench, "simulate_blocks", lambda work: dict(IDEAL))
+    cache = key_files / "cache"
+    model_bench.block_parameters(str(key_files / "one"), cache=str(cache))
+    stored = next(cache.glob("*.json"))
+    stored.write_text('{"a1": NaN}')
+    with pytest.raises(model_bench.ModelError):
+        model_bench.block_parameters(str(key_files / "two"), cache=str(cache))
+    stored.write_text("{garbled")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.block_parameters(str(key_files / "two"), cache=str(cache))
