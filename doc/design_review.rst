@@ -115,9 +115,9 @@ shows it, or is listed where its part is not built.
        a side into C_int beyond about 40 mV of averaged offset, and adds no gm near balance. C_int
        moves 200 mV in 49 us at tt and 76 us at ss_cold (servo_block bench).
      - settle bench (``make settle``): gain 00 to 11 with 4 mV of input offset and a full-scale
-       chopped step, 4096-cycle boost. Recorded at tt on commit a64de08, with the servo of that commit: 3.7 mV of output offset at
-       the end of boost, 3.8 mV 10 us later, against 20 mV. It has not been run on the present servo. It runs for about 70 minutes, so its row
-       comes with the control logic and the model, and it is listed as open.
+       chopped step under the 16384-cycle boost, on transistors at tt with gain_cell extracted, run
+       once outside CI on commit 5567b18: 0.46 mV of output offset at the end of boost and 0.90 mV 10 us
+       later, against 20 mV. The model (rows ``settle_model`` and ``boost_margin``) gives 0.03 mV there.
    * - S3
      - Powered up at code 00 from discharged nodes at 1.6 V, slow, -20 C, the differential cells can
        latch with both outputs low.
@@ -264,8 +264,8 @@ Figures name the bench and corner that made them; the rows are in the README's r
        (estimated 7 mV at tt and 20 mV at ss_cold at the end of boost).
      - blocks the gain-change sequence
      - Confirmed on the model: a 4096-cycle boost left 23.7 mV at tt and 35.9 mV at ss_cold. BOOST_CYCLES
-       is 16384 (819 us), and the slowest settling to within 5 mV, under a held boost, is 528 us at
-       ss_cold (doc/design_notes.md, "Behavioural model").
+       is 16384 (819 us), and the slowest settling to within 5 mV is 529 us at ss_cold (settle_model;
+       doc/design_notes.md, "Behavioural model").
      - rows ``settle_model`` and ``boost_margin`` (model under readout_ctrl); ``make settle`` on
        transistors at tt.
    * - I5

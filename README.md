@@ -113,7 +113,7 @@ extraction.
 | `make layout` | draws gain_cell from layout/gain_cell.tcl into build/gds/gain_cell.gds |
 | `make doc/gain_cell_layout.png` | writes the layout picture with layout/plot.py (KLayout's Python module, `PYTHON_EXE`) |
 | `make crossed` | each block's shortest benches at the crossed corners of corners/crossed.toml, outside CI |
-| `make settle` | the gain change from 00 to 11 on transistors at tt under the 16384-cycle boost, an 830 us transient of about two hours |
+| `make settle` | the gain change from 00 to 11 on transistors at tt under the 16384-cycle boost, an 830 us transient of about an hour |
 | `make logic` | runs readout_ctrl's self-checking bench and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on readout_ctrl at its slow and fast corners and prints the slacks |
 | `make datasheet` | writes the datasheet's curves (doc/datasheet/) with tools/datasheet.py, outside CI |

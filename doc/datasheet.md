@@ -56,7 +56,7 @@ Each request bit passes two synchroniser flops, and a new code is taken only whe
 | gain change | change gain_req; six clk cycles later (300 ns) gain0 and gain1 move on a falling edge of clk and boost runs 16384 cycles |
 | trim change | change trim_req; the code moves on a falling edge of clk after it has been stable, with no boost |
 
-The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. Under a held boost the offset stays within 5 mV after at most 528 us (ss_cold, 00 to 11), so the 819 us boost has a margin of 1.55, and at its end the offset is under 1 mV at tt, ss_cold and ff_hot (rows settle_model and boost_margin). The curve below shows both changes at tt.
+The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. The offset stays within 5 mV from 327 us after the change at tt, 529 us at ss_cold and 260 us at ff_hot (00 to 11, the slower change), so the 819 us boost has a margin of at least 1.55, and at its end the offset is at most 0.36 mV (rows settle_model and boost_margin). The curve below shows both changes at tt.
 
 The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within 20 mV by the end of a 4096-cycle boost, a quarter of the controller's, and the output offset is at most 5.3 mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset).
 
@@ -145,6 +145,6 @@ The noise spectrum is an estimate from `.noise` with the sampling switch held cl
 
 ![Offset after a gain change](datasheet/settle.png)
 
-The settling curve is the model's, with readout_ctrl driving its pins, at tt. The offset is the mean of two chop periods of the follower output. The gain change on transistors is run outside CI by `make settle`.
+The settling curve is the model's, with readout_ctrl driving its pins, at tt. The offset is the mean of two chop periods of the follower output. On transistors at tt with gain_cell extracted (`make settle`, run once outside CI on commit 5567b18), the change from 00 to 11 stays within 5 mV from 340 us after the change and leaves 0.46 mV at the end of boost.
 
 ![gain_cell layout](gain_cell_layout.png)

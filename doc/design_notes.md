@@ -210,13 +210,15 @@ The same benches, with the chain added, were run again on the mended design (`ma
 
 **The model had no slew aid, and then kept its current off R_z.** Without the aid the model's servo slewed at the gm1 tail alone, 1.1 mV/us at the output, and 3 V of output offset after a gain change took milliseconds (a model record under readout_ctrl at tt). The servo deck now measures the integrator's slope in boost with no feedback at four averaged inputs (0.08 to 0.3 V), and model_bench fits the aid's law to it: about 97 nA in the model's differential current beyond a 71 mV threshold at tt. The aid drives intp and intn, which sit above R_z, so its current also drops across R_z. With that drop left out the model gave about 8 mV at the end of a 4096-cycle boost after the gain change 00 to 11 at tt, and with it 23.7 mV, because the drop reverses when the aid turns off near its threshold (model records of settle.sp at tt, parameters from the blocks of the CI run on 4c3b77f).
 
-**A 4096-cycle boost was short after a gain change.** With C_int doubled for the plateau, the boost loop crosses near 2 kHz (a 77 us time constant at tt), and the aid stops near 71 mV of averaged offset. A 4096-cycle boost then left 23.7 mV at tt (00 to 11), 12.3 mV at ff_hot and 35.9 mV at ss_cold (11 to 00), and at ss_cold the offset was still above 5 mV 919 us after the change 00 to 11 (model records of settle.sp under readout_ctrl at the three corners, parameters from the CI run on 4c3b77f). Held in boost, the offset stays within 5 mV after 327 and 268 us at tt, 528 and 414 us at ss_cold and 260 and 212 us at ff_hot (00 to 11 and 11 to 00, the same records with a 16384-cycle boost). BOOST_CYCLES is now 16384 (819 us), 1.55 times the slowest. Raising gm1's boost tail so that the loop crosses near 5 kHz again was the other fix, and it would have meant the whole servo's benches again at every corner and crossing, while the longer count costs only gain-change time, which no row limits.
+**A 4096-cycle boost was short after a gain change.** With C_int doubled for the plateau, the boost loop crosses near 2 kHz (a 77 us time constant at tt), and the aid stops near 71 mV of averaged offset. A 4096-cycle boost then left 23.7 mV at tt (00 to 11), 12.3 mV at ff_hot and 35.9 mV at ss_cold (11 to 00), and at ss_cold the offset was still above 5 mV 919 us after the change 00 to 11 (model records of settle.sp under readout_ctrl at the three corners, parameters from the CI run on 4c3b77f). Held in boost, the offset stays within 5 mV after 327 and 268 us at tt, 528 and 414 us at ss_cold and 260 and 212 us at ff_hot (00 to 11 and 11 to 00, the same records with a 16384-cycle boost). BOOST_CYCLES is now 16384 (819 us). Under it the settle_model bench reads 327, 529 and 260 us for the change 00 to 11 at tt, ss_cold and ff_hot, a margin of at least 1.55, and at most 0.36 mV at the end of boost. Raising gm1's boost tail so that the loop crosses near 5 kHz again was the other fix, and it would have meant the whole servo's benches again at every corner and crossing, while the longer count costs only gain-change time, which no row limits.
 
 **d_cosim counted two clock edges a cycle.** An adc_bridge with in_low below in_high passes each slow edge through X, and Verilog counts both 1 to X and X to 0 as a falling edge, so the 4096-cycle boost lasted 2048 cycles (103.4 us, the first record under readout_ctrl). The bridges use one threshold at vdd/2.
 
 **A clock from ngspice cost ten times the record.** With the clock as a pulse source through a bridge, 1 ms of the gain-change record took 46 s; without the controller, the clock's edges alone took 13 s and no clock 1.35 s (scratch copies of settle.sp at tt). The wrapper runs the 20 MHz clock inside Icarus, 4.4 s a ms, and the record has no sampler, so its offset is read on the follower outputs every 50 ns.
 
 **Icarus runs ahead of a rejected time step.** d_cosim cannot take back a step, so when ngspice rejects one after Icarus has advanced, the shim prints a time reversal. In the gain-change record this happens once, 22 ns after a gain change. The requests change only at the two gain changes, so the controller's state stays valid, and the bench accepts such gaps shorter than a clock period and prints how many it saw.
+
+**The clocked gain-change transient did not finish in two hours.** The settle bench with the sampler clocked and 1 ns steps had not finished its 220 us record of a 4096-cycle boost when the bench's 120-minute time-out stopped it (make settle on 4c3b77f at tt, whose cells are the present ones). With the sampler held closed and 5 ns steps, 20 us took 2 minutes, and the 830 us record under the 16384-cycle boost took 51 minutes (make settle on 5567b18, gain_cell extracted). The transistors follow the model: 26.3 mV 204.8 us after the change, where the model gave 23.7 mV at the end of a 4096-cycle boost, within 5 mV from 340 us (327 us on the model), and 0.46 mV at the end of the 16384-cycle boost (0.03 mV on the model).
 
 **The per-period gain of a noisy record spreads more than S1 estimated.** S1 put a chop period's gain error near 5% with 30 mV on a sample, which needs about 1100 periods for 0.15%. On the model at tt with 16.35 nV/rtHz a period reads 7.9 to 8.5%, because held samples 50 ns apart are correlated (0.46 one sample apart, 0.21 two apart) through the chain's 7 to 14 MHz poles. The noisy trim's trials run 3000 periods, for a standard error of about 0.14% (trim_noise at tt).
 
