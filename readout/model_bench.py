@@ -353,7 +353,11 @@ def layout_state():
 
 
 def parameter_key():
-    """A digest of every file that the block parameters depend on at this corner."""
+    """A digest of the files that the block parameters depend on at this corner.
+
+    Each bench gets its own copy of the header and netlist, so only their contents count, without
+    their comment lines.
+    """
     paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath(__file__),
              CELLS_DECK, SERVO_DECK]
     digest = hashlib.sha256()
@@ -363,11 +367,12 @@ def parameter_key():
         if path in done:
             continue
         done.add(path)
-        with open(path, "rb") as handle:
-            text = handle.read()
-        digest.update(path.encode() + b"\0" + text + b"\0")
+        with open(path, errors="replace") as handle:
+            lines = [line for line in handle.read().splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode() + b"\0")
+
         # follow the project's own includes; the kit's files do not change within a run
-        includes = re.findall(r"^\.include\s+(\S+)", text.decode(errors="replace"), re.M)
+        includes = [line.split()[1] for line in lines if re.match(r"\.include\s+\S", line)]
         paths += [name for name in includes if not os.path.isabs(name) or name.startswith(os.getcwd())]
     return digest.hexdigest()[:24]
 

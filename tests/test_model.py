@@ -404,3 +404,12 @@ def test_block_parameters_refuse_a_garbled_store(key_files, monkeypatch):
     stored.write_text("{garbled")
     with pytest.raises(model_bench.ModelError):
         model_bench.block_parameters(str(key_files / "two"), cache=str(cache))
+
+
+def test_parameter_key_ignores_paths_and_comments(key_files, monkeypatch):
+    first = model_bench.parameter_key()
+    other = key_files / "copy"
+    other.mkdir()
+    (other / "netlist.spice").write_text("* The cells of another bench\n.subckt x a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(other / "netlist.spice"))
+    assert model_bench.parameter_key() == first
