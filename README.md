@@ -95,7 +95,7 @@ From `signoff run signoff/readout.toml` of 2026-12-21 11:18 on commit adc3696 (v
 | model under readout_ctrl: boost length over the slowest time from a gain change until the output offset stays within 5 mV | at least 1.25 | 1.5481 |  | ss_cold | 1.5481 | 3.145 | met on the schematic |
 <!-- end of results -->
 
-The noise row is an estimate from `.noise` with the sampling switch held closed, because ngspice has no periodic noise analysis, so it leaves out the noise that sampling folds down. The trim search lands on code 8 at all three corners, because the untrimmed chain sits within 0.2% of 1000. The whole of .ci/run took 988 s on 8 cores in the run above, with 84 minutes of user and 3 minutes of system CPU time. The trim bench's 14 chain records are the largest part of it, then the gain_op bench, the 60 mismatch runs, the model benches (which simulate the blocks once a corner and share the parameters) and the OpenROAD flow. The stretch row model_flicker gates nothing and reads 1.4667 (signoff/pending and doc/design_notes.md). The crossed corners, run outside CI with `make crossed`, are recorded in doc/design_notes.md.
+The noise row is an estimate from `.noise` with the sampling switch held closed, because ngspice has no periodic noise analysis, so it leaves out the noise that sampling folds down. The trim search lands on code 8 at all three corners, because the untrimmed chain sits within 0.2% of 1000. The whole of .ci/run took 988 s on 8 cores in the run above, with 84 minutes of user and 3 minutes of system CPU time. The trim bench's 14 chain records are the largest part of it, then the gain_op bench, the 60 mismatch runs, the model benches and the OpenROAD flow. Since commit 433a65d the model benches simulate the blocks once a corner and share the parameters, and a run of that commit took 1010 s with 84 minutes of user CPU time. The stretch row model_flicker gates nothing and reads 1.4667 (signoff/pending and doc/design_notes.md). The crossed corners, run outside CI with `make crossed`, are recorded in doc/design_notes.md.
 
 ## Using it
 
