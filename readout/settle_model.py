@@ -44,6 +44,12 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def gain_changes(time, gain0):
+    """Times of the gain changes, read on gain0, which every change between 00 and 11 moves."""
+    level = gain0.max() / 2
+    return numpy.sort(numpy.concatenate([crossings(time, gain0, level, rising) for rising in (True, False)]))
+
+
 def offsets(time, vout, window=OFFSET_WINDOW):
     """Running output offset: (end time, mean of the last `window` points of the 50 ns grid)."""
     samples = measure.held_samples(time, vout, 0.0, guard=0.0)
@@ -176,9 +182,7 @@ def main():
     (time, vout, boost, gain0, gain1), (up, down) = run_settle(os.path.join(work, "settle"), params, osdi, cycles)
 
     # changes as the controller made them
-    changes = crossings(time, gain0, gain0.max() / 2, rising=True)
-    changes = numpy.concatenate([changes, crossings(time, gain0, gain0.max() / 2, rising=False)])
-    changes.sort()
+    changes = gain_changes(time, gain0)
     if changes.size != 2 or not (up < changes[0] < up + 1e-6 and down < changes[1] < down + 1e-6):
         raise measure.MeasurementError("readout_ctrl made %d gain changes, not the two requested" % changes.size)
 

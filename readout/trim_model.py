@@ -5,8 +5,6 @@ import os
 import resource
 import sys
 
-import numpy
-
 from readout import measure, model_bench, trim, trim_bench
 
 PLANTED = (("plus", 0.03), ("minus", -0.03))
@@ -64,14 +62,13 @@ def input_density(log_text, temp):
     return chain, math.hypot(chain, source_density(temp))
 
 
-def trial_gain(time, value, step=trim_bench.STEP, skip=model_bench.SETTLE_PERIODS):
-    """Gain of a long unclocked record read at the sampler's opening instants.
+def trial_gain(samples, step=trim_bench.STEP, skip=model_bench.SETTLE_PERIODS):
+    """Gain of the held samples of a long record.
 
     Returns the gain from every chop period after the first `skip`, and its standard error
     in percent from the spread of the periods.
     """
     per_period = int(round(measure.CHOP_PERIOD / measure.SAMPLE_PERIOD))
-    samples = measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=model_bench.TRACK_GUARD)
     differences = model_bench.phase_differences(samples, skip=skip)
     kept = samples[skip * per_period:(skip + differences.size) * per_period]
     high, low = measure.chopped_levels(kept)
@@ -82,16 +79,11 @@ def trial_gain(time, value, step=trim_bench.STEP, skip=model_bench.SETTLE_PERIOD
 
 def noisy_trial(folder, params, osdi, code, density, seed, periods=TRIAL_PERIODS, log=print):
     """One long model record at `code` with seeded white noise at the input; returns its gain."""
-    os.makedirs(folder, exist_ok=True)
     stop = (model_bench.SETTLE_PERIODS + periods) * measure.CHOP_PERIOD + 0.15e-6
     time, white, _ = model_bench.input_noise(stop + 1e-6, model_bench.NOISE_STEP, density,
                                              model_bench.FLICKER_CORNER, seed)
-    model_bench.write_parameters(params, os.path.join(folder, "model_params.spice"))
-    numpy.savetxt(os.path.join(folder, "noise.txt"), numpy.column_stack((time, white)), fmt="%.9g")
-    record = model_bench.run_deck(folder, "record.sp", "model record for a noisy trim trial",
-                                  model_bench.record_body(stop, osdi, trimcode=code), "record.txt",
-                                  "noisy trim trial")
-    gain, error = trial_gain(*measure.read_wrdata(record))
+    samples = model_bench.record_samples(folder, params, osdi, (time, white), stop, trimcode=code)
+    gain, error = trial_gain(samples)
     if log:
         log("trim_noise: code %2d, seed %d, %d periods: gain %.2f, standard error %.3f%%"
             % (code, seed, periods, gain, error))

@@ -119,3 +119,9 @@ def test_record_reading(tmp_path):
     path.write_text("\n".join(rows).replace("0.1", "nan", 1) + "\n")
     with pytest.raises(measure.MeasurementError):
         settle_model.read_record(str(path))
+
+
+def test_gain_changes_in_time_order():
+    time = numpy.arange(10.0)
+    gain0 = numpy.array([0, 0, 1.8, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8])
+    assert settle_model.gain_changes(time, gain0) == pytest.approx([1.5, 4.5, 6.5])

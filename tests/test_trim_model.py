@@ -67,8 +67,14 @@ def unclocked_record(gain, periods, sigma=0.0, seed=9, high_first=True, step=tri
     return time, level + noise + 0.05
 
 
+def trial(time, value):
+    """trim_model.trial_gain on the samples that the record's reader takes."""
+    samples = measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=model_bench.TRACK_GUARD)
+    return trim_model.trial_gain(samples)
+
+
 def test_trial_gain_without_noise():
-    gain, error = trim_model.trial_gain(*unclocked_record(1012.5, 150))
+    gain, error = trial(*unclocked_record(1012.5, 150))
     assert gain == pytest.approx(1012.5, rel=1e-9)
     assert error == pytest.approx(0.0, abs=1e-9)
 
@@ -76,7 +82,7 @@ def test_trial_gain_without_noise():
 def test_trial_gain_known_noise():
     print("3100 chop periods, 30 mV rms a sample on a 0.4 V step")
     sigma = 0.03
-    gain, error = trim_model.trial_gain(*unclocked_record(1000.0, 3100, sigma=sigma))
+    gain, error = trial(*unclocked_record(1000.0, 3100, sigma=sigma))
 
     # two means of five independent samples a period, over 3000 periods
     expected = 100 * sigma * math.sqrt(2 / 5) / math.sqrt(3000) / 0.4
@@ -86,22 +92,22 @@ def test_trial_gain_known_noise():
 
 def test_trial_gain_refuses_a_swapped_phase():
     with pytest.raises(measure.MeasurementError):
-        trim_model.trial_gain(*unclocked_record(1000.0, 150, high_first=False))
+        trial(*unclocked_record(1000.0, 150, high_first=False))
 
 
 def test_trial_gain_refuses_a_short_record():
     with pytest.raises(measure.MeasurementError):
-        trim_model.trial_gain(*unclocked_record(1000.0, 105))
+        trial(*unclocked_record(1000.0, 105))
 
 
 def test_trial_gain_refuses_a_garbled_record():
     time, value = unclocked_record(1000.0, 150, sigma=0.03)
     value[1234] = numpy.nan
     with pytest.raises(measure.MeasurementError):
-        trim_model.trial_gain(time, value)
+        trial(time, value)
     time, value = unclocked_record(1000.0, 150)
     with pytest.raises(measure.MeasurementError):
-        trim_model.trial_gain(time[::-1], value)
+        trial(time[::-1], value)
 
 
 def test_record_body_holds_the_sampler_closed(monkeypatch):

@@ -136,8 +136,7 @@ def plot_all():
     time, vout, boost, gain0, _ = settle_model.read_record(
         os.path.join(run_folder("settle_model", "tt"), "settle", "settle.txt"))
     at, offset = settle_model.offsets(time, vout)
-    changes = numpy.sort(numpy.concatenate([settle_model.crossings(time, gain0, gain0.max() / 2, rising)
-                                            for rising in (True, False)]))
+    changes = settle_model.gain_changes(time, gain0)
     if changes.size != 2:
         raise DatasheetError("the settle record holds %d gain changes, not 2" % changes.size)
     fig, axis = figure(pyplot, "Offset after a gain change, 4 mV at the input, tt (model)")
