@@ -160,7 +160,7 @@ def parameters(cells, servo):
         "gm2": servo["gm2_boost0"],
         # range is one side's current, and gm2 drives the difference of both sides
         "irange": 2 * servo["range"],
-        "aid_max": aid_max, "aid_vth": aid_vth, "aid_vs": aid_vs,
+        "aid_max": aid_max, "aid_vth": aid_vth, "aid_vs": aid_vs, "aid_vw": AID_WIDTH,
     }
     return params
 

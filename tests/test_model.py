@@ -87,6 +87,7 @@ def test_servo_parameters():
     # about 97 nA of aid beyond 0.07 V, from the tt log
     assert params["aid_max"] == pytest.approx(97e-9, rel=0.05)
     assert params["aid_vth"] == pytest.approx(0.071, abs=0.005)
+    assert params["aid_vw"] == model_bench.AID_WIDTH
 
 
 def aid_law(volts, scale, threshold, width):
