@@ -8,12 +8,32 @@ from pathlib import Path
 WORK = Path("build/logic")
 DESIGN = "rtl/readout_ctrl.sv"
 
-# bench, source, parameter overrides, figure
+SHORT_BOOST = 24
+
+# bench, source, parameter overrides, figure, boost count line
+# The bench's own BOOST_CYCLES default is the short count, so the product count is always passed.
 RUNS = [
-    ("bench_short_boost", "rtl/tb_readout_ctrl.sv", {"BOOST_CYCLES": 24}, "failures"),
-    ("bench_product_boost", "rtl/tb_readout_ctrl.sv", {}, "failures"),
-    ("reset", "rtl/tb_readout_reset.sv", {}, "unknown_outputs"),
+    ("bench_short_boost", "rtl/tb_readout_ctrl.sv", {"BOOST_CYCLES": SHORT_BOOST}, "failures",
+     "logic bench"),
+    ("bench_product_boost", "rtl/tb_readout_ctrl.sv", {"BOOST_CYCLES": None}, "failures", "logic bench"),
+    ("reset", "rtl/tb_readout_reset.sv", {}, "unknown_outputs", "reset test"),
 ]
+
+
+def product_boost(text):
+    """Return the BOOST_CYCLES default of the design's source, or raise."""
+    found = re.findall(r"\bparameter\s+int\s+BOOST_CYCLES\s*=\s*(\d+)\b", text)
+    if len(found) != 1:
+        raise ValueError(f"expected one BOOST_CYCLES default in {DESIGN}, found {len(found)}")
+    return int(found[0])
+
+
+def boost_run(text, prefix):
+    """Return the boost count that a bench says it ran, or raise."""
+    found = re.findall(rf"^{re.escape(prefix)}: BOOST_CYCLES = (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"expected one '{prefix}: BOOST_CYCLES = N' line, found {len(found)}")
+    return int(found[0])
 
 
 def figure(text, name):
@@ -43,10 +63,21 @@ def simulate(label, source, parameters):
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
+    product = product_boost(Path(DESIGN).read_text())
+    print(f"run_logic: the design's BOOST_CYCLES is {product}", flush=True)
     totals = {}
-    for label, source, parameters, name in RUNS:
-        print(f"run_logic: {label}", flush=True)
-        value = figure(simulate(label, source, parameters), name)
+    for label, source, parameters, name, prefix in RUNS:
+        parameters = {key: product if value is None else value for key, value in parameters.items()}
+        expected = parameters.get("BOOST_CYCLES", product)
+        print(f"run_logic: {label} at BOOST_CYCLES {expected}", flush=True)
+        text = simulate(label, source, parameters)
+
+        # check the count the bench ran at
+        ran = boost_run(text, prefix)
+        if ran != expected:
+            raise ValueError(f"{label} ran at BOOST_CYCLES {ran}, not {expected}")
+
+        value = figure(text, name)
         print(f"run_logic: {label} {name} {value}", flush=True)
         totals[name] = totals.get(name, 0) + value
     for name, value in totals.items():

@@ -3,8 +3,6 @@
 
 module tb_readout_reset;
 
-  parameter int BOOST_CYCLES = 4096;
-
   localparam realtime PERIOD = 50.0;
 
   logic       clk = 1'b0;
@@ -14,7 +12,8 @@ module tb_readout_reset;
   logic [3:0] trim_req;
   logic       gain0, gain1, trim0, trim1, trim2, trim3, boost;
 
-  readout_ctrl #(.BOOST_CYCLES(BOOST_CYCLES)) dut (.*);
+  // Keep the design's own boost count: the test sets no parameter of the design.
+  readout_ctrl dut (.*);
 
   always #(PERIOD / 2) if (run_clock) clk = ~clk;
 
@@ -34,6 +33,7 @@ module tb_readout_reset;
 
   initial begin
     // Assert reset with no clock and unknown requests
+    $display("reset test: BOOST_CYCLES = %0d", dut.BOOST_CYCLES);
     $display("reset test: reset at power-up, clock stopped");
     #(1.0);
     rst_n = 1'b0;
@@ -48,13 +48,13 @@ module tb_readout_reset;
     end
 
     // Release with requests applied, and run past the boost
-    $display("reset test: release and run %0d cycles", BOOST_CYCLES + 200);
+    $display("reset test: release and run %0d cycles", dut.BOOST_CYCLES + 200);
     gain_req = 2'b11;
     trim_req = 4'd5;
     @(negedge clk);
     #(12.0);
     rst_n = 1'b1;
-    repeat (BOOST_CYCLES + 200) begin
+    repeat (dut.BOOST_CYCLES + 200) begin
       @(posedge clk);
       check("after release");
     end
@@ -77,7 +77,7 @@ module tb_readout_reset;
     @(negedge clk);
     #(30.0);
     rst_n = 1'b1;
-    repeat (BOOST_CYCLES + 200) begin
+    repeat (dut.BOOST_CYCLES + 200) begin
       @(posedge clk);
       check("after the second release");
     end

@@ -48,3 +48,39 @@ def test_broken_design_fails_the_run(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "failures =" not in result.stdout
+
+
+def test_reads_the_design_boost_count():
+    text = (ROOT / "rtl" / "readout_ctrl.sv").read_text()
+    assert run_logic.product_boost(text) == 16384
+    assert run_logic.product_boost(text.replace("= 16384", "= 8192")) == 8192
+
+
+def test_refuses_a_missing_or_second_boost_default():
+    with pytest.raises(ValueError):
+        run_logic.product_boost("module readout_ctrl #(parameter int COUNT = 16384) ();\n")
+    with pytest.raises(ValueError):
+        run_logic.product_boost("parameter int BOOST_CYCLES = 16384\nparameter int BOOST_CYCLES = 24\n")
+
+
+def test_reads_the_boost_count_a_bench_ran():
+    text = "reset test: BOOST_CYCLES = 16384\nlogic bench: BOOST_CYCLES = 24\n"
+    assert run_logic.boost_run(text, "reset test") == 16384
+    assert run_logic.boost_run(text, "logic bench") == 24
+    with pytest.raises(ValueError):
+        run_logic.boost_run("reset test: 33178 checks\n", "reset test")
+    with pytest.raises(ValueError):
+        run_logic.boost_run(text + "reset test: BOOST_CYCLES = 4096\n", "reset test")
+
+
+def test_shortened_reset_test_fails_the_run(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    bench = tmp_path / "rtl" / "tb_readout_reset.sv"
+    bench.write_text(bench.read_text().replace("readout_ctrl dut", "readout_ctrl #(.BOOST_CYCLES(4096)) dut"))
+    print("running the logic runner with the reset test at 4096 boost cycles")
+    result = subprocess.run([sys.executable, "rtl/run_logic.py"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "reset ran at BOOST_CYCLES 4096, not 16384" in result.stderr
+    assert "unknown_outputs =" not in result.stdout
