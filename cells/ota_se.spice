@@ -2,14 +2,18 @@
 .subckt ota_se vdd vss inp inn out ibn
 
 * bias input
-* 10 uA reference diode, wide so that the tail copy sits near weak inversion
-xmd ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 10x: 100 uA tail, Vdsat about 65 mV, 106 mV of headroom at ss_cold with the input at vdd/2 - 0.1
-xmt tail ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+* Every NMOS copy of ibn is a count of one 8/1 finger. The models bin on finger width, so a ratio
+* of unequal fingers drifts with the corner.
+* 10 uA reference diode, 2 fingers, wide so that the tail copy sits near weak inversion
+xmd ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* 20 fingers, 10:1: 100 uA tail, Vdsat about 65 mV, 106 mV of headroom at ss_cold with the input at
+* vdd/2 - 0.1
+xmt tail ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 
 * cascode bias legs, fixed copies of the reference
 * Both cascode gates hang on fixed 5 uA legs, so the bias has no zero-current state and needs no
 * start-up circuit.
+* 1 finger each, 1:2
 xmbn1 nb1 ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W/L = 16: Vdsat at most about 0.15 V, so its copy xmpb stays saturated under the cascode gate at
 * 1.6 V
@@ -67,8 +71,8 @@ xm4b db vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 ad=116 as=116 p
 * Vds at sf and 1.6 V, and the load cascode at fs and 85 C. L = 0.85 raises ro for the loop gain
 * at fs and 85 C, against a smaller gate load at L = 0.7 that would help the output pole.
 xm6 out db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=155 l=0.85 nf=5 ad=44.95 as=44.95 pd=312.9 ps=312.9
-* 40x: 400 uA sink, for gm6 and a Vsg that leaves the load stack its headroom at ff_hot
-xms out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=1317.1 ps=1317.1
+* 80 fingers, 40:1: 400 uA sink, for gm6 and a Vsg that leaves the load stack its headroom at ff_hot
+xms out ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=80 ad=185.6 as=185.6 pd=1326.4 ps=1326.4
 
 * compensation
 * about 2 kOhm: left-half-plane zero near the common-mode crossover; larger values push the
