@@ -61,7 +61,15 @@ def run_flow():
     shutil.rmtree(WORK, ignore_errors=True)
     home = WORK / "home"
     home.mkdir(parents=True)
-    env = dict(os.environ, PROJECT_ROOT=str(ROOT), HOME=str(home))
+
+    # Keep the tools' scratch inside the run folder
+    # Yosys caches merged Liberty files under TMPDIR and Qt makes XDG_RUNTIME_DIR, both in /tmp by default.
+    scratch = WORK / "tmp"
+    scratch.mkdir()
+    runtime = WORK / "runtime"
+    runtime.mkdir(mode=0o700)
+    env = dict(os.environ, PROJECT_ROOT=str(ROOT), HOME=str(home), TMPDIR=str(scratch),
+               XDG_RUNTIME_DIR=str(runtime))
     command = [
         "make", "-C", os.environ["FLOW_HOME"],
         f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
