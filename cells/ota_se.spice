@@ -6,8 +6,8 @@
 * of unequal fingers drifts with the corner.
 * 10 uA reference diode, 2 fingers, wide so that the tail copy sits near weak inversion
 xmd ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* 20 fingers, 10:1: 100 uA tail, Vdsat about 65 mV, 106 mV of headroom at ss_cold with the input at
-* vdd/2 - 0.1
+* 20 fingers, 10:1: 100 uA tail, Vdsat about 65 mV, 109 mV of headroom at ss_cold with the input at
+* vdd/2 - 0.1. The tail's Vds is far below the diode's there, so it carries 9.0 times the reference.
 xmt tail ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 
 * cascode bias legs, fixed copies of the reference
