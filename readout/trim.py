@@ -28,7 +28,7 @@ def checked_gain(code, gain, gain_range=GAIN_RANGE):
 
 def check_trend(code, gains):
     """Refuse a gain that does not rise with the code against any code measured before it."""
-    for other, gain in gains.items():
+    for other in gains:
         if other == code:
             continue
         low, high = sorted((other, code))
