@@ -1,9 +1,13 @@
 output stage operating point and follower gain
 .param swing=0
 
+* A crossed corner's ibias is defined ahead of this line, and ngspice keeps the first definition,
+* so the locked corners run at 10 uA and an ibias corner at its own current.
+.param ibias=10u
+
 * supply, bias and clock
 vdd vdd 0 {vdd}
-iref vdd ibias 10u
+iref vdd ibias {ibias}
 xbias vdd 0 ibias vcm ib1 ib2 ib3 ib4 ib5 ib6 bias
 vclk clkx 0 pulse({vdd} 0 10n 1n 1n 24n 50n)
 xdclk clkx 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2

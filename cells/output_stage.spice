@@ -5,8 +5,7 @@
 xmdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * follower sinks, 40:1 from ibn, 0.4 mA each
-* w = 320: Vdsat low enough that the sink stays saturated at the -0.2 V peak with the replica
-* resistor low (ss with low resistors, where the follower rests near 0.41 V)
+* w = 320 puts Vdsat near 0.1 V, which keeps the rest level and vcmt low
 xmsinkp sfp ibn vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=46.4 pd=370 ps=370
 xmsinkn sfn ibn vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=46.4 pd=370 ps=370
 
@@ -16,13 +15,26 @@ xmsfp vdd inp sfp sfp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 
 xmsfn vdd inn sfn sfn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=47 ps=47
 
 * replica follower, 1/20 of a follower at 20 uA
-* vcmt = 0.45 V across rrep plus the replica's Vgs, so each follower sits near 0.45 V
+* vcmt = the replica's Vgs + 0.2 V across rrep + speak, so each follower rests 0.2 V above speak
 xmpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnmir pmir ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmprep vcmt pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmrep vcmt vcmt srep srep sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 22 kOhm at w = 2.85 um: 0.45 V at 20 uA
-xrrep srep vss vss sky130_fd_pr__res_high_po w=2.85 l=196.2
+* 10.5 kOhm at w = 2.85 um: 0.2 V, the peak of full scale, at the replica's 19 uA at tt
+xrrep srep speak vss sky130_fd_pr__res_high_po w=2.85 l=91
+
+* sink replica at the peak
+* xmsrep is 3/32 of a sink on ibn, so it has the sink's Vdsat and carries about 37 uA:
+* the replica follower's 19 uA and about 18 uA from xmhold
+xmsrep speak ibn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=4.35 as=4.35 pd=33.5 ps=33.5
+* xmhold holds speak at Vgs(xmlev) - Vgs(xmhold), about 0.12 V above xmsrep's Vdsat at every corner.
+* xmlev (1/1 at 10 uA) runs at about 9 times xmhold's current density, and all three share
+* the sink's device and L, so the difference follows the sink's overdrive.
+* Body to source in its own p-well over deep n-well, to keep body effect out of the margin.
+xmplev vlev pmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlev vlev vlev vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhold vdd vlev speak speak sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
 * 4 pF in four MIM units: filters the replica's noise off trim_cell's CM reference
 xcrep1 vcmt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcrep2 vcmt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
