@@ -1,8 +1,6 @@
 * chain harness
-.include cells/input_network.spice
-.include cells/input_cell.spice
-.include cells/trim_cell.spice
-.include cells/readout.spice
+* The view of the macro: model/readout_view.spice in place of this include runs the harness on the model.
+.include benches/macro.spice
 
 * supply, bias, detector common mode
 vdd vdd 0 {vdd}

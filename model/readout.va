@@ -8,30 +8,36 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     input gain0, gain1, trim0, trim1, trim2, trim3, boost;
     electrical vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, trim2, trim3, boost;
 
-    // differential states: cell outputs, averager, integrator plate
-    electrical a, b, c, av, vc;
+    // differential states: cell outputs and their scaled slopes, averager, integrator plate
+    electrical a, b, c, ad, bd, cd, av, vc;
 
     // input_cell
+    // each cell is a second-order low pass of natural frequency fn and quality factor q
     parameter real a1 = 10.0 from (0:inf);
-    parameter real fp1 = 8e6 from (0:inf);
+    parameter real fn1 = 8e6 from (0:inf);
+    parameter real q1 = 0.6 from (0:inf);
 
     // gain_cell at 20 dB and 0 dB, and its transresistance from the selected tap
     parameter real a2_hi = 10.0 from (0:inf);
     parameter real a2_lo = 1.0 from (0:inf);
-    parameter real fp2_hi = 10e6 from (0:inf);
-    parameter real fp2_lo = 20e6 from (0:inf);
+    parameter real fn2_hi = 12e6 from (0:inf);
+    parameter real fn2_lo = 8e6 from (0:inf);
+    parameter real q2_hi = 0.6 from (0:inf);
+    parameter real q2_lo = 0.6 from (0:inf);
     parameter real rt_hi = 100e3 from (0:inf);
     parameter real rt_lo = 55e3 from (0:inf);
 
     // trim_cell at 20 dB and code 8, its relative step of R_in a code, and 0 dB
-    parameter real a3_hi = 10.5 from (0:inf);
-    parameter real a3_lo = 1.05 from (0:inf);
+    parameter real a3_hi = 10.21 from (0:inf);
+    parameter real a3_lo = 1.021 from (0:inf);
     parameter real trim_step = 0.0053 from [0:0.05);
-    parameter real fp3_hi = 9e6 from (0:inf);
-    parameter real fp3_lo = 20e6 from (0:inf);
+    parameter real fn3_hi = 10e6 from (0:inf);
+    parameter real fn3_lo = 8e6 from (0:inf);
+    parameter real q3_hi = 0.6 from (0:inf);
+    parameter real q3_lo = 0.6 from (0:inf);
 
     // follower
-    parameter real asf = 0.95 from (0:inf);
+    parameter real asf = 0.979 from (0:inf);
     parameter real vout_cm = 0.45;
     parameter real rout = 150 from (0:inf);
 
@@ -61,7 +67,7 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     parameter real vlogic = 0.05 from (0:inf);
 
     real half, g0, g1, bst, code, vin;
-    real ga2, gp2, grt, ga3, gp3;
+    real ga2, gw2, gq2, grt, ga3, gw3, gq3, w1;
     real i1, vint, i2, gm1_code, tail_code, tav;
     real excess_p, excess_n, iaid;
 
@@ -78,16 +84,22 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
 
         // select each cell's gain, pole and tap
         ga2 = g0 * a2_hi + (1 - g0) * a2_lo;
-        gp2 = g0 * fp2_hi + (1 - g0) * fp2_lo;
+        gw2 = `M_TWO_PI * (g0 * fn2_hi + (1 - g0) * fn2_lo);
+        gq2 = g0 * q2_hi + (1 - g0) * q2_lo;
         grt = g0 * rt_hi + (1 - g0) * rt_lo;
         // The trim moves R_in alone, so the 20 dB gain goes as 1 / R_in.
         ga3 = g1 * a3_hi / (1 - (code - 8) * trim_step) + (1 - g1) * a3_lo;
-        gp3 = g1 * fp3_hi + (1 - g1) * fp3_lo;
+        gw3 = `M_TWO_PI * (g1 * fn3_hi + (1 - g1) * fn3_lo);
+        gq3 = g1 * q3_hi + (1 - g1) * q3_lo;
+        w1 = `M_TWO_PI * fn1;
 
         // input_cell
         vin = V(inp, inn) + vos;
-        I(a) <+ V(a) - a1 * vin;
-        I(a) <+ ddt(V(a)) / (`M_TWO_PI * fp1);
+        // x + x' / (q w) + x'' / w^2 = a vin, with V(ad) = x' / w
+        I(ad) <+ V(ad) - ddt(V(a)) / w1;
+        I(a) <+ V(a) + V(ad) / q1 + ddt(V(ad)) / w1 - a1 * vin;
+        // white_noise acts in .noise alone and is silent in a transient, so long records add
+        // their seeded noise at the input from a file
         I(a) <+ white_noise(a1 * a1 * en * en, "input");
 
         // offset servo: averager, gm1 into R_z and C_int, gm2
@@ -111,12 +123,12 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
         i2 = irange * tanh(gm2 * vint / irange);
 
         // gain_cell, with the servo current through its transresistance
-        I(b) <+ V(b) - (ga2 * V(a) - grt * i2);
-        I(b) <+ ddt(V(b)) / (`M_TWO_PI * gp2);
+        I(bd) <+ V(bd) - ddt(V(b)) / gw2;
+        I(b) <+ V(b) + V(bd) / gq2 + ddt(V(bd)) / gw2 - (ga2 * V(a) - grt * i2);
 
         // trim_cell
-        I(c) <+ V(c) - ga3 * V(b);
-        I(c) <+ ddt(V(c)) / (`M_TWO_PI * gp3);
+        I(cd) <+ V(cd) - ddt(V(c)) / gw3;
+        I(c) <+ V(c) + V(cd) / gq3 + ddt(V(cd)) / gw3 - ga3 * V(b);
 
         // follower outputs
         I(sfp, vss) <+ (V(sfp, vss) - (vout_cm + asf * V(c) / 2)) / rout;

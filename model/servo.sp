@@ -26,9 +26,8 @@ esn senn cm sd 0 -0.5
 
 xdut vdd 0 senp senn srvp srvn boost g0 g1 ibn offset_servo
 
-* one integrator plate, for gm1 in siemens
+* the integrator plate's own units, as the corner's netlist draws them, follow vcal
 vcal cal 0 dc 0 ac 1
-xccal cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=36
 
 .control
 option klu
@@ -41,20 +40,25 @@ let cint = abs(i(vcal))/(2*pi*100)
 set cint = "$&cint"
 echo "servo_c_int = $&cint"
 
-* tail, gm1 and gm2 in normal mode and in boost
+* tail, gm1, R_z and gm2 in normal mode and in boost
+* Below the zero the plate's impedance is R_z + 1/(j w C_int), so the real part of int/av over
+* its imaginary part is w R_z C_int, and gm1 = -w C_int Im(int/av). At 500 Hz the devices'
+* output resistance and the neutralised feedthrough each move R_z by well under 1%.
 foreach mode 0 1
   alterparam bst=$mode
   reset
   op
   let itail = abs(@m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id])
   set itail = "$&itail"
-  ac lin 1 100 100
-  let vin = abs(v(senp)-v(senn))
-  let vint = abs(v(xdut.xcore.intp)-v(xdut.xcore.intn))
-  let gm1 = 2*pi*100*$cint*vint/vin
-  let gm2 = abs(v(srvp)-v(srvn))/10e3/vint
+  ac lin 1 500 500
+  let w = 2*pi*500
+  let hz = (v(xdut.xcore.intp)-v(xdut.xcore.intn))/(v(xdut.xcore.avp)-v(xdut.xcore.avn))
+  let gm1 = -w*$cint*imag(hz)
+  let rz = real(hz)/(-w*$cint*imag(hz))
+  let gm2 = abs(v(srvp)-v(srvn))/10e3/abs(v(xdut.xcore.intp)-v(xdut.xcore.intn))
   echo "servo_itail_boost$mode = $itail"
   echo "servo_gm1_boost$mode = $&gm1"
+  echo "servo_rz_boost$mode = $&rz"
   echo "servo_gm2_boost$mode = $&gm2"
 
   * averager pole

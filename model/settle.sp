@@ -5,8 +5,10 @@ model gain change under readout_ctrl
 .param tup=20u
 .param tdown=1439.2u
 .include model_params.spice
+.include model/readout_view.spice
 
 vdd vdd 0 {vdd}
+ibias vdd ibias 10u
 vcmi cmi 0 {vdd/2}
 
 * requests: reset, trim code 8, gain 00 to 11 at tup (inside the reset boost) and back at tdown
@@ -28,8 +30,9 @@ ain [rst_n gr0 gr1 tr0 tr1 tr2 tr3] [drst dgr0 dgr1 dtr0 dtr1 dtr2 dtr3] todigit
 actrl [drst dgr0 dgr1 dtr0 dtr1 dtr2 dtr3] [dg0 dg1 dt0 dt1 dt2 dt3 dbst] ctrl
 aout [dg0 dg1 dt0 dt1 dt2 dt3 dbst] [gain0 gain1 trim0 trim1 trim2 trim3 boost] toanalog
 
-* model
-nchain vdd 0 inp inn sfp sfn gain0 gain1 trim0 trim1 trim2 trim3 boost readout_params
+* macro's view, its sampler held in track, because a clock edge from ngspice at every sample
+* would cost ten times the record
+xdut vdd 0 inp inn outp outn vdd ibias gain0 gain1 trim0 trim1 trim2 trim3 boost readout
 
 * detector: input offset and a full-scale 1 MHz chopped step from 1 us
 vsp sp cmi pwl(0 {offset/2} 0.999u {offset/2} 1.001u {offset/2+step/4} 1.499u {offset/2+step/4} 1.501u {offset/2-step/4} 1.999u {offset/2-step/4} 2.001u {offset/2+step/4}) r=1.001u
@@ -40,9 +43,9 @@ rsn sn inn 2.5k
 .control
 pre_osdi readout.osdi
 option interp
-save sfp sfn boost gain0 gain1
+save outp outn boost gain0 gain1
 tran 50n 2858.4u
-let vout = v(sfp)-v(sfn)
+let vout = v(outp)-v(outn)
 wrdata settle.txt vout v(boost) v(gain0) v(gain1)
 .endc
 .end

@@ -1,8 +1,5 @@
 """Behavioural model against the transistor chain."""
 
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -14,29 +11,40 @@ import numpy
 from readout import measure, trim_bench
 
 MODEL_SOURCE = "model/readout.va"
+MODEL_VIEW = "model/readout_view.spice"
+TRANSISTOR_VIEW = "benches/macro.spice"
+HARNESS = "benches/harness.spice"
+CHAIN_DECK = "benches/chain.sp"
+AC_DECK = "benches/ac.sp"
 MODEL_DECK = "model/chain.sp"
 RECORD_DECK = "model/record.sp"
-CELLS_DECK = "model/cells_ac.sp"
 SERVO_DECK = "model/servo.sp"
+BLOCK_DECKS = (("input", "model/input_block.sp", ("a1", "fp1", "fg1")),
+               ("gain", "model/gain_block.sp", ("a2_hi", "fp2_hi", "fg2_hi", "rt_hi", "a2_lo", "fp2_lo",
+                                                 "fg2_lo", "rt_lo")),
+               ("trim", "model/trim_block.sp", ("a3_hi", "fp3_hi", "fg3_hi", "a3_lo", "fp3_lo", "fg3_lo",
+                                                 "a3_code0", "a3_code15")),
+               ("output", "model/output_block.sp", ("asf", "ron", "sf_p", "sf_n")))
+# pedestals are signed, so they are read apart from the positive figures
+PEDESTALS = ("ped_p", "ped_n")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-CELL_FIGURES = ("a1", "a2_hi", "a3_hi", "asf", "fp1", "fp2_hi", "fp3_hi", "a3_code0", "a3_code15",
-                "a2_lo", "a3_lo", "fp2_lo", "fp3_lo")
 AID_POINTS = 4
-SERVO_FIGURES = ("c_int", "itail_boost0", "gm1_boost0", "gm2_boost0", "fav_boost0",
+SERVO_FIGURES = ("c_int", "itail_boost0", "gm1_boost0", "rz_boost0", "gm2_boost0", "fav_boost0",
                  "itail_boost1", "gm1_boost1", "fav_boost1", "range") + tuple(
                      "aid_%s%d" % (kind, k) for k in range(AID_POINTS) for kind in "vi")
 # the slew aid's onset width, a shape constant of the model
 AID_WIDTH = 0.005
-# long record: input noise near the noise row's tt figure, 1/f corner, grid, seed
-NOISE_DENSITY = 14e-9
+# the view's hold capacitor and the coupling capacitor of its pedestal
+HOLD_CAP = 1e-12
+PEDESTAL_CAP = 1e-15
+# long record: 1/f corner, grid, seed
 FLICKER_CORNER = 1e6
 NOISE_STEP = 20e-9
 RECORD_LENGTH = 10e-3
 RECORD_SEED = 1
 SETTLE_PERIODS = 100
-# block parameters shared by the model's benches of one run, by netlist and corner
-PARAMETER_CACHE = "build/model_parameters"
+NOISE_DECK = "benches/noise.sp"
 # full-scale record with gm1's loads mismatched: its offset over the last 1000 chop periods
 LOAD_MISMATCH = 0.05
 FULL_SCALE_STEP = "0.8m"
@@ -49,8 +57,8 @@ TRACK_GUARD = 24e-9
 # Without clock edges the solver takes long steps, so cap them: at 5 ns a sample differs from
 # the clocked record's by about 0.5 mV rms, against some 40 mV of noise.
 MAX_STEP = 5e-9
-# gain_cell's feedback resistance from the 20 dB and 0 dB taps, 20 and 11 units of 5 kOhm
-TAP_TRANSRESISTANCE = (100e3, 55e3)
+# gain codes against which the model is held: nominal gain and its name
+CODES = ((3, 1000.0, "60"), (1, 100.0, "40_01"), (2, 100.0, "40_10"), (0, 10.0, "20"))
 
 
 class ModelError(RuntimeError):
@@ -69,8 +77,11 @@ def deck_body(path, **params):
     return body
 
 
-def figures(log_text, prefix, names):
-    """The figures `prefix + name` of an ngspice log; each must be printed once as a finite number."""
+def figures(log_text, prefix, names, signed=()):
+    """The figures `prefix + name` of an ngspice log; each must be printed once as a finite number.
+
+    Those in `names` must be positive; those in `signed` may have either sign.
+    """
     found = {}
     for line in log_text.splitlines():
         match = FIGURE.match(line)
@@ -82,13 +93,16 @@ def figures(log_text, prefix, names):
                 found[name] = float(match.group(2))
             except ValueError:
                 raise ModelError("%s%s = %s is not a number" % (prefix, name, match.group(2)))
-    missing = [name for name in names if name not in found]
+    missing = [name for name in tuple(names) + tuple(signed) if name not in found]
     if missing:
         raise ModelError("not printed: %s" % ", ".join(prefix + name for name in missing))
+    for name in tuple(names) + tuple(signed):
+        if not math.isfinite(found[name]):
+            raise ModelError("%s%s = %g is not finite" % (prefix, name, found[name]))
     for name in names:
-        if not math.isfinite(found[name]) or found[name] <= 0:
+        if found[name] <= 0:
             raise ModelError("%s%s = %g is not a positive number" % (prefix, name, found[name]))
-    return {name: found[name] for name in names}
+    return {name: found[name] for name in tuple(names) + tuple(signed)}
 
 
 def softplus(x, width=AID_WIDTH):
@@ -123,14 +137,66 @@ def slew_aid(volts, amps):
     return scale, vth, vs
 
 
-def parameters(cells, servo):
-    """Model parameters from the cell and servo figures."""
+def second_order(f_half, f_tenth):
+    """(fn, q) of the low pass 1 / (1 + j x / q - x^2), x = f / fn, whose gain is 1/sqrt(2) at
+    f_half and 0.9 at f_tenth.
+
+    With u = 1 / fn^2 and v = 1 / (q fn)^2, each point gives (1 - f^2 u)^2 + f^2 v = 1 / gain^2.
+    """
+    if not (0 < f_tenth < f_half and math.isfinite(f_half)):
+        raise ModelError("a cell's response falls to 0.9 at %.4g Hz and to 0.707 at %.4g Hz" % (f_tenth, f_half))
+
+    def slope(u, f, gain):
+        return (1 / gain ** 2 - (1 - f * f * u) ** 2) / (f * f)
+
+    def mismatch(u):
+        return slope(u, f_half, 0.5 ** 0.5) - slope(u, f_tenth, 0.9)
+
+    # bracket the root on a log grid of u, from far above to far below the -3 dB frequency
+    grid = numpy.geomspace(1e-4, 1e2, 2000) / f_half ** 2
+    values = numpy.array([mismatch(u) for u in grid])
+    change = numpy.flatnonzero(numpy.sign(values[1:]) != numpy.sign(values[:-1]))
+    roots = []
+    for index in change:
+        low, high = grid[index], grid[index + 1]
+        for _ in range(100):
+            middle = (low + high) / 2
+            if numpy.sign(mismatch(middle)) == numpy.sign(mismatch(low)):
+                low = middle
+            else:
+                high = middle
+        v = slope(low, f_half, 0.5 ** 0.5)
+        if v > 0:
+            roots.append((1 / math.sqrt(low), 1 / math.sqrt(v * low ** -1)))
+    if not roots:
+        raise ModelError("no second-order low pass falls to 0.9 at %.4g Hz and to 0.707 at %.4g Hz"
+                         % (f_tenth, f_half))
+    return min(roots, key=lambda root: abs(root[1] - 0.7))
+
+
+def pedestal(levels, pedestals, vdd, hold=HOLD_CAP, coupling=PEDESTAL_CAP):
+    """The view's pedestal source, (pedestal_a, pedestal_b), from two held levels and their pedestals.
+
+    The transistor switch leaves a + b V on a held level V; the view couples
+    vdd/2 (pedestal_a + pedestal_b V) through `coupling` into `hold`, with the opposite sign.
+    """
+    (v1, v2), (p1, p2) = levels, pedestals
+    if not abs(v1 - v2) > 1e-3:
+        raise ModelError("the pedestal's two levels %.4g and %.4g V are not apart" % (v1, v2))
+    slope = (p1 - p2) / (v1 - v2)
+    offset = p1 - slope * v1
+    scale = -(vdd / 2) * coupling / (hold + coupling)
+    return offset / scale, slope / scale
+
+
+def parameters(blocks, servo, vdd):
+    """Model parameters from the block and servo figures."""
     # trim step from both ends of the trim, gain as 1 / (1 - (code - 8) step)
-    low = (cells["a3_hi"] / cells["a3_code0"] - 1) / 8
-    high = (1 - cells["a3_hi"] / cells["a3_code15"]) / 7
+    low = (blocks["a3_hi"] / blocks["a3_code0"] - 1) / 8
+    high = (1 - blocks["a3_hi"] / blocks["a3_code15"]) / 7
     if not (low > 0 and high > 0):
         raise ModelError("trim_cell's gain does not rise with the code: %.5g at 0, %.5g at 8, %.5g at 15"
-                         % (cells["a3_code0"], cells["a3_hi"], cells["a3_code15"]))
+                         % (blocks["a3_code0"], blocks["a3_hi"], blocks["a3_code15"]))
 
     tau = 1 / (2 * math.pi * servo["fav_boost0"])
 
@@ -140,36 +206,41 @@ def parameters(cells, servo):
     amps = numpy.array([servo["aid_i%d" % k] for k in range(AID_POINTS)])
     amps = amps - tail * numpy.tanh(servo["gm1_boost1"] * volts / tail)
     aid_max, aid_vth, aid_vs = slew_aid(volts, amps)
+    pedestal_a, pedestal_b = pedestal((blocks["sf_p"], blocks["sf_n"]), (blocks["ped_p"], blocks["ped_n"]), vdd)
     params = {
-        "a1": cells["a1"], "fp1": cells["fp1"],
-        "a2_hi": cells["a2_hi"], "a2_lo": cells["a2_lo"],
-        "fp2_hi": cells["fp2_hi"], "fp2_lo": cells["fp2_lo"],
-        "rt_hi": TAP_TRANSRESISTANCE[0], "rt_lo": TAP_TRANSRESISTANCE[1],
-        "a3_hi": cells["a3_hi"], "a3_lo": cells["a3_lo"],
-        "fp3_hi": cells["fp3_hi"], "fp3_lo": cells["fp3_lo"],
+        "a1": blocks["a1"], "a2_hi": blocks["a2_hi"], "a2_lo": blocks["a2_lo"],
+        "rt_hi": blocks["rt_hi"], "rt_lo": blocks["rt_lo"],
+        "a3_hi": blocks["a3_hi"], "a3_lo": blocks["a3_lo"],
         "trim_step": (low + high) / 2,
-        "asf": cells["asf"],
+        "asf": blocks["asf"],
+        "vout_cm": (blocks["sf_p"] + blocks["sf_n"]) / 2,
         "tau_av": tau,
         "boost_av": servo["fav_boost0"] / servo["fav_boost1"],
         "itail": servo["itail_boost0"],
         "gm1": servo["gm1_boost0"],
         "boost_gm1": servo["gm1_boost1"] / servo["gm1_boost0"],
         "c_int": servo["c_int"],
-        # The zero sits on the averager's pole: R_z C_int = tau_av.
-        "rz": tau / servo["c_int"],
+        "rz": servo["rz_boost0"],
         "gm2": servo["gm2_boost0"],
         # range is one side's current, and gm2 drives the difference of both sides
         "irange": 2 * servo["range"],
         "aid_max": aid_max, "aid_vth": aid_vth, "aid_vs": aid_vs, "aid_vw": AID_WIDTH,
     }
-    return params
+    for cell, tag in (("1", ""), ("2", "_hi"), ("2", "_lo"), ("3", "_hi"), ("3", "_lo")):
+        fn, q = second_order(blocks["fp%s%s" % (cell, tag)], blocks["fg%s%s" % (cell, tag)])
+        params["fn%s%s" % (cell, tag)] = fn
+        params["q%s%s" % (cell, tag)] = q
+    view = {"sampler_ron": blocks["ron"], "pedestal_a": pedestal_a, "pedestal_b": pedestal_b}
+    return params, view
 
 
-def write_parameters(params, path, name="readout_params"):
-    """Write the .model card of the chain model."""
+def write_parameters(params, view, path, name="readout_params"):
+    """Write the .model card of the chain model and the view's sampler parameters."""
     fields = " ".join("%s=%.9g" % item for item in sorted(params.items()))
     with open(path, "w") as handle:
         handle.write(".model %s readout_model %s\n" % (name, fields))
+        for item in sorted(view.items()):
+            handle.write(".param %s=%.9g\n" % item)
 
 
 def compile_model(folder):
@@ -183,6 +254,41 @@ def compile_model(folder):
     if result.returncode != 0 or not os.path.isfile(target):
         raise ModelError("openvaf failed on %s: %s" % (MODEL_SOURCE, result.stderr.strip()[-400:]))
     return target
+
+
+def plate_units(netlist_text):
+    """The MIM units of the servo integrator's p plate in the corner's netlist, as deck lines on node cal."""
+    units = re.findall(r"^x\S+\s+izp2\s+vss\s+(sky130_fd_pr__cap_mim_m3_1\s+.*)$", netlist_text, re.M | re.I)
+    if not units:
+        raise ModelError("the netlist holds no integrator plate units on izp2")
+    return ["xcal%d cal 0 %s" % (k, unit.strip()) for k, unit in enumerate(units)]
+
+
+def simulate_blocks(work):
+    """Simulate each block on its own bench at the corner; return the model's and the view's parameters."""
+    blocks = {}
+    for name, deck, wanted in BLOCK_DECKS:
+        print("model: %s block on its own bench, loaded by its next stage" % name)
+        log = trim_bench.simulate(deck_body(deck), os.path.join(work, "block_%s" % name))
+        blocks.update(figures(log, "block_", wanted, PEDESTALS if name == "output" else ()))
+
+    print("model: offset servo at code 11, with its integrator plate's units from the netlist")
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        units = plate_units(handle.read())
+    body = deck_body(SERVO_DECK).replace("\n.control\n", "\n%s\n\n.control\n" % "\n".join(units), 1)
+    log = trim_bench.simulate(body, os.path.join(work, "block_servo"))
+    servo = figures(log, "servo_", SERVO_FIGURES)
+    return parameters(blocks, servo, float(os.environ.get("SIGNOFF_VDD", "1.8")))
+
+
+def block_parameters(work):
+    """The model's parameters at the corner, from this bench's own block runs in its folder."""
+    os.makedirs(work, exist_ok=True)
+    params, view = simulate_blocks(work)
+    for name, value in sorted(params.items()) + sorted(view.items()):
+        print("model: %s %.6g" % (name, value))
+    write_parameters(params, view, os.path.join(work, "model_params.spice"))
+    return params, view
 
 
 def run_deck(folder, name, title, body, record, what, benign=None):
@@ -211,15 +317,90 @@ def run_deck(folder, name, title, body, record, what, benign=None):
     return record
 
 
-def run_model(folder, params, osdi, trimcode=8):
-    """One chain record of the model; returns its settled gain."""
+def model_body(path, osdi, **params):
+    """A model deck with the view, its parameters and the compiled model in its own folder's terms."""
+    body = deck_body(path, vdd=os.environ.get("SIGNOFF_VDD", "1.8"), **params)
+    replacements = (
+        (r"^pre_osdi readout\.osdi$", "pre_osdi %s" % os.path.abspath(osdi)),
+        (r"^\.include %s$" % re.escape(MODEL_VIEW), ".include %s" % os.path.abspath(MODEL_VIEW)),
+    )
+    for pattern, line in replacements:
+        body, count = re.subn(pattern, line, body, flags=re.M)
+        if count != 1:
+            raise ModelError("%s has no single line matching %s" % (path, pattern))
+    return body
+
+
+def run_model(folder, params, view, osdi, trimcode=8):
+    """One chain record of the model's own chain deck; returns its settled gain."""
     os.makedirs(folder, exist_ok=True)
-    write_parameters(params, os.path.join(folder, "model_params.spice"))
-    body = deck_body(MODEL_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"))
-    body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
+    write_parameters(params, view, os.path.join(folder, "model_params.spice"))
+    body = model_body(MODEL_DECK, osdi, trimcode=trimcode)
     record = run_deck(folder, "chain.sp", "model chain record", body, "chain.txt", "model")
     time, value = measure.read_wrdata(record)
     return measure.record_gain(time, value, trim_bench.FIRST_EDGE, trim_bench.STEP)
+
+
+def on_view(body, view):
+    """A harness deck body with the macro's view swapped: the transistors or the model."""
+    with open(HARNESS) as handle:
+        harness = handle.read()
+    line = ".include %s" % TRANSISTOR_VIEW
+    if harness.count(line + "\n") != 1:
+        raise ModelError("%s has no single line '%s'" % (HARNESS, line))
+    if view == "model":
+        harness = harness.replace(line + "\n", ".include %s\n" % MODEL_VIEW)
+    body, count = re.subn(r"^\.include %s$" % re.escape(HARNESS), lambda _: harness, body, flags=re.M)
+    if count != 1:
+        raise ModelError("the deck has no single .include %s" % HARNESS)
+    return body
+
+
+def harness_run(deck, folder, view, work, gaincode=None):
+    """Run a harness deck on one view of the macro; return the ngspice log.
+
+    The model view reads the parameters and the compiled model that block_parameters and
+    compile_model left in `work`.
+    """
+    body = deck_body(deck, **({} if gaincode is None else {"gaincode": gaincode}))
+    body = on_view(body, view)
+    preamble, init = [], []
+    if view == "model":
+        preamble = [".include %s" % os.path.abspath(os.path.join(work, "model_params.spice"))]
+        init = ["osdi %s" % os.path.abspath(os.path.join(work, "readout.osdi"))]
+    return trim_bench.simulate(body, folder, preamble, init=init)
+
+
+def chain_gain(folder, view, work, gaincode, nominal):
+    """Settled step gain of the chain bench at one gain code on one view."""
+    harness_run(CHAIN_DECK, folder, view, work, gaincode)
+    time, value = measure.read_wrdata(os.path.join(folder, "chain.txt"))
+    return measure.record_gain(time, value, trim_bench.FIRST_EDGE, trim_bench.STEP,
+                               gain_range=(0.85 * nominal, 1.15 * nominal))
+
+
+def passband(folder, view, work):
+    """(-3 dB bandwidth in MHz, high-pass corner in kHz) at 60 dB from the ac bench on one view."""
+    log = harness_run(AC_DECK, folder, view, work)
+    found = {}
+    for name in ("bw_mhz", "fhp_khz"):
+        values = re.findall(r"^%s\s*=\s*(\S+)\s*$" % name, log, re.M)
+        if len(values) != 1:
+            raise ModelError("the ac bench on the %s printed %s %d times" % (view, name, len(values)))
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise ModelError("the ac bench on the %s printed %s = %s" % (view, name, values[0]))
+        if not (math.isfinite(found[name]) and found[name] > 0):
+            raise ModelError("the ac bench on the %s printed %s = %g" % (view, name, found[name]))
+    return found["bw_mhz"], found["fhp_khz"]
+
+
+def error_pct(model, transistors):
+    """Magnitude of the model's relative error against the transistors, in percent."""
+    if not (math.isfinite(model) and math.isfinite(transistors) and transistors > 0):
+        raise ModelError("cannot compare %r with %r" % (model, transistors))
+    return abs(100 * (model / transistors - 1))
 
 
 def input_noise(length, step, density, corner, seed):
@@ -242,6 +423,12 @@ def input_noise(length, step, density, corner, seed):
     return time, white, flicker
 
 
+def chain_noise(work):
+    """The chain's input-referred .noise density at 1 MHz at the corner, in V/rtHz."""
+    log = trim_bench.simulate(deck_body(NOISE_DECK), os.path.join(work, "noise"))
+    return 1e-9 * figures(log, "en_", ("nv",))["nv"]
+
+
 def phase_differences(samples, per_half=10, window=measure.WINDOW, skip=SETTLE_PERIODS):
     """High level minus low level of each chop period, from the last `window` samples of each half."""
     samples = numpy.asarray(samples, dtype=float)
@@ -259,13 +446,12 @@ def phase_differences(samples, per_half=10, window=measure.WINDOW, skip=SETTLE_P
 
 def record_body(stop, osdi, trimcode=8, **params):
     """record.sp at one trim code, with the sampler held closed and a grid on its opening instants."""
-    body = deck_body(RECORD_DECK, trimcode=trimcode, vdd=os.environ.get("SIGNOFF_VDD", "1.8"), **params)
+    body = model_body(RECORD_DECK, osdi, trimcode=trimcode, **params)
 
     # Hold the sampler closed and print the output where the switch would open, because the
     # clock's edges cost three quarters of the CPU. Closed, outp follows the model's follower
-    # with 0.35 ns (150 Ohm and 200 Ohm into 1 pF), so each printed point is the held sample.
+    # within a nanosecond, so each printed point is the held sample less its pedestal.
     replacements = (
-        (r"^pre_osdi readout\.osdi$", "pre_osdi %s" % os.path.abspath(osdi)),
         (r"^%s$" % re.escape(SAMPLER_CLOCK), "vclk clk 0 {vdd}"),
         (r"^tran 50n \S+$", "tran 50n %g %g %g" % (stop, TRACK_END, MAX_STEP)),
     )
@@ -276,17 +462,16 @@ def record_body(stop, osdi, trimcode=8, **params):
     return body
 
 
-def record_samples(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=False, **deck_params):
+def record_samples(folder, params, view, osdi, noise, stop=RECORD_LENGTH, clocked=False, **deck_params):
     """Held samples of one long model record with `noise` (time, value) in series with the input.
 
     The sampler is held closed unless `clocked`; deck_params set record.sp's .param lines.
     """
     os.makedirs(folder, exist_ok=True)
-    write_parameters(params, os.path.join(folder, "model_params.spice"))
+    write_parameters(params, view, os.path.join(folder, "model_params.spice"))
     numpy.savetxt(os.path.join(folder, "noise.txt"), numpy.column_stack(noise), fmt="%.9g")
     if clocked:
-        body = deck_body(RECORD_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"), **deck_params)
-        body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
+        body = model_body(RECORD_DECK, osdi, **deck_params)
         body, count = re.subn(r"^tran 50n \S+$", "tran 50n %g" % stop, body, flags=re.M)
         if count != 1:
             raise ModelError("%s has no single tran line" % RECORD_DECK)
@@ -300,9 +485,9 @@ def record_samples(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=Fals
     return measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=guard)
 
 
-def run_record(folder, params, osdi, noise, stop=RECORD_LENGTH, clocked=False):
+def run_record(folder, params, view, osdi, noise, stop=RECORD_LENGTH, clocked=False):
     """Chop-phase differences of one long record, as record_samples takes it."""
-    return phase_differences(record_samples(folder, params, osdi, noise, stop, clocked))
+    return phase_differences(record_samples(folder, params, view, osdi, noise, stop, clocked))
 
 
 def settled_offset(samples, periods=OFFSET_PERIODS, per_half=10):
@@ -314,19 +499,15 @@ def settled_offset(samples, periods=OFFSET_PERIODS, per_half=10):
     return samples[-count:].mean()
 
 
-def main_record():
-    work = os.environ.get("SIGNOFF_DIR", ".")
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print("model_record: model parameters from the blocks at corner %s" % corner)
-    params = block_parameters(work)
-    osdi = compile_model(work)
-    time, white, flicker = input_noise(RECORD_LENGTH + 1e-6, NOISE_STEP, NOISE_DENSITY, FLICKER_CORNER,
+def main_record(work, params, view, osdi, density):
+    """The long records: flicker against white noise, and gm1's load mismatch under full scale."""
+    time, white, flicker = input_noise(RECORD_LENGTH + 1e-6, NOISE_STEP, density, FLICKER_CORNER,
                                        RECORD_SEED)
 
     print("model_record: %g ms record, white input noise alone" % (RECORD_LENGTH * 1e3))
-    plain = run_record(os.path.join(work, "record_white"), params, osdi, (time, white))
+    plain = run_record(os.path.join(work, "record_white"), params, view, osdi, (time, white))
     print("model_record: %g ms record, white and 1/f input noise" % (RECORD_LENGTH * 1e3))
-    both = run_record(os.path.join(work, "record_flicker"), params, osdi, (time, white + flicker))
+    both = run_record(os.path.join(work, "record_flicker"), params, view, osdi, (time, white + flicker))
 
     plain_mv = 1e3 * plain.std(ddof=1)
     both_mv = 1e3 * both.std(ddof=1)
@@ -340,7 +521,7 @@ def main_record():
           % (RECORD_LENGTH * 1e3, 100 * LOAD_MISMATCH))
     # Loads of I/2 (1 +/- m/2) leave m I/4 a plate, which is m I/2 in the model's differential current.
     planted = dict(params, ioff1=LOAD_MISMATCH * params["itail"] / 2)
-    samples = record_samples(os.path.join(work, "record_mismatch"), planted, osdi, (time, 0 * white),
+    samples = record_samples(os.path.join(work, "record_mismatch"), planted, view, osdi, (time, 0 * white),
                              step=FULL_SCALE_STEP)
     print("offset_mismatch_mv = %.5g" % abs(1e3 * settled_offset(samples)))
 
@@ -352,99 +533,43 @@ def layout_state():
     return "extracted" if re.search(r"^\*\s*gain_cell, extracted", text, re.M | re.I) else "schematic"
 
 
-def parameter_key():
-    """A digest of the files that the block parameters depend on at this corner.
-
-    Each bench gets its own copy of the header and netlist, so only their contents count, without
-    their comment lines.
-    """
-    paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath(__file__),
-             CELLS_DECK, SERVO_DECK]
-    digest = hashlib.sha256()
-    done = set()
-    while paths:
-        path = paths.pop(0)
-        if path in done:
-            continue
-        done.add(path)
-        with open(path, errors="replace") as handle:
-            lines = [line for line in handle.read().splitlines() if not line.startswith("*")]
-        digest.update("\n".join(lines).encode() + b"\0")
-
-        # follow the project's own includes; the kit's files do not change within a run
-        includes = [line.split()[1] for line in lines if re.match(r"\.include\s+\S", line)]
-        paths += [name for name in includes if not os.path.isabs(name) or name.startswith(os.getcwd())]
-    return digest.hexdigest()[:24]
-
-
-def simulate_blocks(work):
-    """Simulate the blocks at the corner and return the model's parameters."""
-    print("model: each cell's gain and pole in the whole chain")
-    log = trim_bench.simulate(deck_body(CELLS_DECK), os.path.join(work, "cells"))
-    cells = figures(log, "cell_", CELL_FIGURES)
-    print("model: offset servo at code 11")
-    log = trim_bench.simulate(deck_body(SERVO_DECK), os.path.join(work, "servo"))
-    servo = figures(log, "servo_", SERVO_FIGURES)
-    return parameters(cells, servo)
-
-
-def block_parameters(work, cache=PARAMETER_CACHE):
-    """The model's parameters at the corner, simulated once per netlist and shared by the model's benches.
-
-    The first bench to ask simulates the blocks while it holds a lock; the others wait and read its result.
-    """
-    os.makedirs(cache, exist_ok=True)
-    os.makedirs(work, exist_ok=True)
-    key = parameter_key()
-    stored = os.path.join(cache, key + ".json")
-    with open(os.path.join(cache, key + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.isfile(stored):
-            with open(stored) as handle:
-                try:
-                    params = json.load(handle)
-                except ValueError as error:
-                    raise ModelError("%s is not readable: %s" % (stored, error))
-            print("model: block parameters of this netlist and corner from %s, simulated by an earlier bench"
-                  % stored)
-        else:
-            params = simulate_blocks(work)
-            with open(stored + ".part", "w") as handle:
-                json.dump(params, handle)
-            os.replace(stored + ".part", stored)
-    if not isinstance(params, dict) or not all(isinstance(value, float) and math.isfinite(value)
-                                               for value in params.values()):
-        raise ModelError("%s holds a parameter that is not a finite number" % stored)
-    for name, value in sorted(params.items()):
-        print("model: %s %.6g" % (name, value))
-    write_parameters(params, os.path.join(work, "model_params.spice"))
-    return params
-
-
 def main():
     work = os.environ.get("SIGNOFF_DIR", ".")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     state = layout_state()
     print("model: corner %s, blocks on transistors with gain_cell %s" % (corner, state))
-    params = block_parameters(work)
-    osdi = compile_model(work)
+    block_parameters(work)
+    compile_model(work)
 
-    print("model: chain record on the model")
-    model_gain = run_model(os.path.join(work, "model_chain"), params, osdi)
-    print("model_gain = %.4f" % model_gain)
+    # held-step gain at every gain code on both views of the chain bench
+    errors = {}
+    for code, nominal, name in CODES:
+        gains = {}
+        for view in ("model", "transistors"):
+            print("model: chain bench at gain code %d on the %s" % (code, view))
+            gains[view] = chain_gain(os.path.join(work, "chain_%s_%d" % (view, code)), view, work, code, nominal)
+        errors[name] = error_pct(gains["model"], gains["transistors"])
+        print("model: gain code %d, model %.4f, transistors %.4f" % (code, gains["model"], gains["transistors"]))
+        if code == 3:
+            print("model_gain = %.4f" % gains["model"])
+            print("chain_gain_%s = %.4f" % (state, gains["transistors"]))
+    print("gain_error_pct = %.4f" % errors["60"])
+    print("gain40_error_pct = %.4f" % max(errors["40_01"], errors["40_10"]))
+    print("gain20_error_pct = %.4f" % errors["20"])
 
-    print("model: chain record on transistors")
-    chain_gain = trim_bench.run_chain(8, os.path.join(work, "chain"), search=False)
-    print("chain_gain_%s = %.4f" % (state, chain_gain))
-    print("gain_error_pct = %.4f" % abs(100 * (model_gain / chain_gain - 1)))
+    # passband at 60 dB on both views of the ac bench
+    bands = {}
+    for view in ("model", "transistors"):
+        print("model: ac bench on the %s" % view)
+        bands[view] = passband(os.path.join(work, "ac_%s" % view), view, work)
+        print("model: %s, bandwidth %.4g MHz, high-pass corner %.4g kHz" % (view, *bands[view]))
+    print("bw_error_pct = %.4f" % error_pct(bands["model"][0], bands["transistors"][0]))
+    print("fhp_error_pct = %.4f" % error_pct(bands["model"][1], bands["transistors"][1]))
 
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["record"]:
-            main_record()
-        else:
-            main()
+        main()
     except (ModelError, measure.MeasurementError, trim_bench.SimulationError, KeyError, OSError) as error:
         print("model: %s" % error)
         sys.exit(1)

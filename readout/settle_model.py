@@ -111,10 +111,10 @@ def compile_controller(folder):
     return target
 
 
-def run_settle(folder, params, osdi, cycles):
+def run_settle(folder, params, view, osdi, cycles):
     """One record of gain 00 to 11 and back, each under readout_ctrl's boost; returns the record."""
     os.makedirs(folder, exist_ok=True)
-    model_bench.write_parameters(params, os.path.join(folder, "model_params.spice"))
+    model_bench.write_parameters(params, view, os.path.join(folder, "model_params.spice"))
     compile_controller(folder)
 
     # up inside the reset boost, which it restarts, then each boost and 600 us of normal mode, where
@@ -123,9 +123,7 @@ def run_settle(folder, params, osdi, cycles):
     up = 20e-6
     down = up + length + NORMAL_TIME
     stop = down + length + NORMAL_TIME
-    body = model_bench.deck_body(SETTLE_DECK, vdd=os.environ.get("SIGNOFF_VDD", "1.8"),
-                                 tup="%.6gu" % (up * 1e6), tdown="%.6gu" % (down * 1e6))
-    body = body.replace("pre_osdi readout.osdi", "pre_osdi %s" % os.path.abspath(osdi))
+    body = model_bench.model_body(SETTLE_DECK, osdi, tup="%.6gu" % (up * 1e6), tdown="%.6gu" % (down * 1e6))
     body, count = re.subn(r"^tran 50n \S+$", "tran 50n %.6gu" % (stop * 1e6), body, flags=re.M)
     if count != 1:
         raise model_bench.ModelError("%s has no single tran line" % SETTLE_DECK)
@@ -174,12 +172,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     cycles = boost_cycles()
     print("settle_model: model parameters from the blocks at corner %s" % corner)
-    params = model_bench.block_parameters(work)
+    params, view = model_bench.block_parameters(work)
     osdi = model_bench.compile_model(work)
 
     print("settle_model: gain 00 to 11 and back with 4 mV of input offset, readout_ctrl's boost of %d cycles"
           % cycles)
-    (time, vout, boost, gain0, gain1), (up, down) = run_settle(os.path.join(work, "settle"), params, osdi, cycles)
+    (time, vout, boost, gain0, gain1), (up, down) = run_settle(os.path.join(work, "settle"), params, view, osdi, cycles)
 
     # changes as the controller made them
     changes = gain_changes(time, gain0)

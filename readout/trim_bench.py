@@ -63,8 +63,11 @@ def chain_body(code):
     return body + "\n"
 
 
-def simulate(body, folder, preamble=(), netlist_text=None):
-    """Run one deck body after the corner's header and netlist; return the ngspice log's text."""
+def simulate(body, folder, preamble=(), netlist_text=None, init=()):
+    """Run one deck body after the corner's header and netlist; return the ngspice log's text.
+
+    init adds lines to the run's .spiceinit, such as an osdi line for a compiled model.
+    """
     os.makedirs(folder, exist_ok=True)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -92,7 +95,7 @@ def simulate(body, folder, preamble=(), netlist_text=None):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT % root)
+        handle.write(SPICEINIT % root + "".join(line + "\n" for line in init))
 
     # run ngspice in its own folder
     with open(os.path.join(folder, "ngspice.log"), "w") as log:

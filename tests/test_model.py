@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -13,76 +14,185 @@ from test_trim_bench import held_record
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
-# every gain and pole of an ideal 60 dB chain, servo at its design values
+# every gain and response of an ideal 60 dB chain, servo at its design values, and an ideal sampler
 IDEAL = {"a1": 10.0, "a2_hi": 10.0, "a2_lo": 1.0, "a3_hi": 10.0, "a3_lo": 1.0, "asf": 1.0,
-         "fp1": 8e6, "fp2_hi": 10e6, "fp2_lo": 20e6, "fp3_hi": 9e6, "fp3_lo": 20e6,
+         "fn1": 12e6, "q1": 0.6, "fn2_hi": 14e6, "q2_hi": 0.6, "fn2_lo": 20e6, "q2_lo": 0.6,
+         "fn3_hi": 12e6, "q3_hi": 0.6, "fn3_lo": 20e6, "q3_lo": 0.6, "vout_cm": 0.45,
          "trim_step": 0.0053, "rt_hi": 100e3, "rt_lo": 55e3, "tau_av": 20e-6, "boost_av": 0.5,
          "itail": 0.72e-9, "gm1": 10.2e-9, "boost_gm1": 3.2, "c_int": 61e-12, "rz": 330e3,
          "gm2": 29.5e-6, "irange": 24e-6}
+VIEW = {"sampler_ron": 150.0, "pedestal_a": 0.0, "pedestal_b": 0.0}
+BLOCK_FIGURES = sum((wanted for _, _, wanted in model_bench.BLOCK_DECKS), ())
 
 
 def case_figures():
-    cells = model_bench.figures((CASES / "model_cells.log").read_text(), "cell_",
-                                model_bench.CELL_FIGURES)
+    blocks = model_bench.figures((CASES / "model_blocks.log").read_text(), "block_",
+                                 BLOCK_FIGURES, model_bench.PEDESTALS)
     servo = model_bench.figures((CASES / "model_servo.log").read_text(), "servo_",
                                 model_bench.SERVO_FIGURES)
-    return cells, servo
+    return blocks, servo
 
 
 def test_figures_of_the_tt_logs():
-    print("reading the cell and servo figures of the tt logs")
-    cells, servo = case_figures()
-    assert cells["a3_code15"] == pytest.approx(10.6061)
+    print("reading the block and servo figures of the tt logs")
+    blocks, servo = case_figures()
+    assert blocks["a3_code15"] == pytest.approx(10.6061)
+    assert blocks["ped_n"] == pytest.approx(-0.0070653)
     assert servo["range"] == pytest.approx(11.9941e-6)
 
 
-@pytest.mark.parametrize("line, fault", [("cell_a3_code0 = \n", "blank"),
-                                         ("cell_a3_code0 = nan\n", "not finite"),
-                                         ("cell_a3_code0 = -9.8\n", "negative"),
-                                         ("cell_a3_code0 = 9.8V\n", "garbled")])
+@pytest.mark.parametrize("line, fault", [("block_a3_code0 = \n", "blank"),
+                                         ("block_a3_code0 = nan\n", "not finite"),
+                                         ("block_a3_code0 = -9.8\n", "negative"),
+                                         ("block_a3_code0 = 9.8V\n", "garbled")])
 def test_figures_refuse_a_bad_value(line, fault):
-    print("cell log with a %s value" % fault)
-    text = (CASES / "model_cells.log").read_text().replace("cell_a3_code0 = 9.79127\n", line)
+    print("block log with a %s value" % fault)
+    text = (CASES / "model_blocks.log").read_text().replace("block_a3_code0 = 9.7913\n", line)
     with pytest.raises(model_bench.ModelError):
-        model_bench.figures(text, "cell_", model_bench.CELL_FIGURES)
+        model_bench.figures(text, "block_", BLOCK_FIGURES, model_bench.PEDESTALS)
 
 
 def test_figures_refuse_a_missing_or_repeated_value():
-    text = (CASES / "model_cells.log").read_text()
+    text = (CASES / "model_blocks.log").read_text()
     with pytest.raises(model_bench.ModelError):
-        model_bench.figures(text.replace("cell_fp1", "cell_fp0"), "cell_", model_bench.CELL_FIGURES)
+        model_bench.figures(text.replace("block_fp1", "block_fp0"), "block_", BLOCK_FIGURES)
     with pytest.raises(model_bench.ModelError):
-        model_bench.figures(text + "cell_a1 = 9.9\n", "cell_", model_bench.CELL_FIGURES)
+        model_bench.figures(text.replace("block_ped_n", "block_ped_m"), "block_", BLOCK_FIGURES,
+                            model_bench.PEDESTALS)
     with pytest.raises(model_bench.ModelError):
-        model_bench.figures("", "cell_", model_bench.CELL_FIGURES)
+        model_bench.figures(text + "block_a1 = 9.9\n", "block_", BLOCK_FIGURES)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.figures("", "block_", BLOCK_FIGURES)
+
+
+def test_signed_figures_keep_their_sign():
+    found = model_bench.figures("x_p = -0.005\nx_q = 0.002\nx_r = 3\n", "x_", ("r",), ("p", "q"))
+    assert found == {"r": 3.0, "p": -0.005, "q": 0.002}
+    with pytest.raises(model_bench.ModelError):
+        model_bench.figures("x_p = inf\nx_q = 0.002\nx_r = 3\n", "x_", ("r",), ("p", "q"))
+
+
+def low_pass_points(fn, q):
+    """The frequencies where 1 / (1 + j x / q - x^2) falls to 0.707 and to 0.9, on a fine grid."""
+    frequency = numpy.geomspace(1e5, 1e9, 400000)
+    x = frequency / fn
+    gain = 1 / numpy.sqrt((1 - x * x) ** 2 + (x / q) ** 2)
+    return (frequency[numpy.flatnonzero(gain >= 0.5 ** 0.5)[-1]],
+            frequency[numpy.flatnonzero(gain >= 0.9)[-1]])
+
+
+@pytest.mark.parametrize("fn, q", [(10e6, 0.8), (5e6, 0.5), (20e6, 1.1), (13e6, 0.45)])
+def test_second_order_known_responses(fn, q):
+    print("second-order fit of a low pass at %g Hz, q %g" % (fn, q))
+    found = model_bench.second_order(*low_pass_points(fn, q))
+    assert found[0] == pytest.approx(fn, rel=1e-3)
+    assert found[1] == pytest.approx(q, rel=1e-3)
+
+
+def test_second_order_refuses_swapped_or_missing_points():
+    half, tenth = low_pass_points(10e6, 0.8)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.second_order(tenth, half)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.second_order(float("nan"), tenth)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.second_order(half, 0.0)
+
+
+def test_pedestal_source_reproduces_both_points():
+    vdd = 1.8
+    scale = -(vdd / 2) * model_bench.PEDESTAL_CAP / (model_bench.HOLD_CAP + model_bench.PEDESTAL_CAP)
+    for levels, pedestals in (((0.64, 0.25), (-0.0053, -0.0071)), ((0.25, 0.64), (-0.0071, -0.0053)),
+                              ((0.6, 0.3), (0.002, -0.004))):
+        a, b = model_bench.pedestal(levels, pedestals, vdd)
+        for level, value in zip(levels, pedestals):
+            assert scale * (a + b * level) == pytest.approx(value, rel=1e-9)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.pedestal((0.44, 0.44), (-0.005, -0.007), vdd)
+
+
+def test_plate_units_follow_the_netlist():
+    netlist = """.subckt servo_core vdd vss
+xcip1 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcip2 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=29
+xcin1 izn2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+.ends
+"""
+    lines = model_bench.plate_units(netlist)
+    assert lines == ["xcal0 cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29",
+                     "xcal1 cal 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=29"]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.plate_units(netlist.replace("izp2", "izq2"))
+
+
+def test_view_swaps_one_include(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    body = model_bench.deck_body(model_bench.CHAIN_DECK)
+    on_model = model_bench.on_view(body, "model")
+    on_transistors = model_bench.on_view(body, "transistors")
+    assert ".include %s" % model_bench.MODEL_VIEW in on_model
+    assert ".include %s" % model_bench.TRANSISTOR_VIEW not in on_model
+    assert on_model.replace(".include %s" % model_bench.MODEL_VIEW,
+                            ".include %s" % model_bench.TRANSISTOR_VIEW) == on_transistors
+    with pytest.raises(model_bench.ModelError):
+        model_bench.on_view(body.replace(".include benches/harness.spice", ""), "model")
+
+
+def test_error_pct_known_and_refused():
+    assert model_bench.error_pct(1010.0, 1000.0) == pytest.approx(1.0)
+    assert model_bench.error_pct(990.0, 1000.0) == pytest.approx(1.0)
+    assert model_bench.error_pct(4.0, 8.0) == pytest.approx(50.0)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.error_pct(float("nan"), 1000.0)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.error_pct(1000.0, 0.0)
+
+
+def test_every_model_parameter_is_measured():
+    blocks, servo = case_figures()
+    params, _ = model_bench.parameters(blocks, servo, 1.8)
+    declared = set(re.findall(r"parameter real (\w+)", (ROOT / model_bench.MODEL_SOURCE).read_text()))
+    # planted, noise-analysis and shape constants that no block bench gives
+    constants = {"vos", "en", "ioff1", "gleak", "vlogic", "rout"}
+    assert declared - constants == set(params)
 
 
 def test_trim_step_from_both_ends():
-    cells, servo = case_figures()
+    blocks, servo = case_figures()
     step = 0.005
-    cells["a3_code0"] = cells["a3_hi"] / (1 + 8 * step)
-    cells["a3_code15"] = cells["a3_hi"] / (1 - 7 * step)
-    params = model_bench.parameters(cells, servo)
+    blocks["a3_code0"] = blocks["a3_hi"] / (1 + 8 * step)
+    blocks["a3_code15"] = blocks["a3_hi"] / (1 - 7 * step)
+    params, _ = model_bench.parameters(blocks, servo, 1.8)
     assert params["trim_step"] == pytest.approx(step, rel=1e-9)
-    assert params["a3_hi"] == cells["a3_hi"]
+    assert params["a3_hi"] == blocks["a3_hi"]
 
 
 def test_trim_ends_swapped_raise():
-    cells, servo = case_figures()
-    cells["a3_code0"], cells["a3_code15"] = cells["a3_code15"], cells["a3_code0"]
+    blocks, servo = case_figures()
+    blocks["a3_code0"], blocks["a3_code15"] = blocks["a3_code15"], blocks["a3_code0"]
     with pytest.raises(model_bench.ModelError):
-        model_bench.parameters(cells, servo)
+        model_bench.parameters(blocks, servo, 1.8)
+
+
+def test_block_parameters_are_the_blocks_own():
+    blocks, servo = case_figures()
+    params, view = model_bench.parameters(blocks, servo, 1.8)
+    # the tap transresistance and R_z are read, not the design's 100, 55 and 333 kOhm
+    assert params["rt_hi"] == 99829 and params["rt_lo"] == 54936.6
+    assert params["rz"] == 334404
+    assert params["c_int"] == pytest.approx(6.118e-11)
+    assert params["vout_cm"] == pytest.approx((0.636336 + 0.245445) / 2)
+    assert view["sampler_ron"] == 146.065
 
 
 def test_servo_parameters():
-    cells, servo = case_figures()
-    params = model_bench.parameters(cells, servo)
-    # one side's reach doubles in the difference; the zero sits on the averager's pole
+    blocks, servo = case_figures()
+    params, _ = model_bench.parameters(blocks, servo, 1.8)
+    # one side's reach doubles in the difference
     assert params["irange"] == pytest.approx(2 * 11.9941e-6)
     tau = 1 / (2 * numpy.pi * 7807.04)
     assert params["tau_av"] == pytest.approx(tau)
-    assert params["rz"] == pytest.approx(tau / 6.118e-11)
-    assert params["boost_gm1"] == pytest.approx(3.20954 / 1.01577)
+    assert params["boost_gm1"] == pytest.approx(3.20913 / 1.01574)
     assert params["boost_av"] == pytest.approx(7807.04 / 15491)
     # about 97 nA of aid beyond 0.07 V, from the tt log
     assert params["aid_max"] == pytest.approx(97e-9, rel=0.05)
@@ -149,7 +259,7 @@ def test_model_record_known_gain(tmp_path, osdi, monkeypatch, changes, expected)
     monkeypatch.chdir(ROOT)
     params = dict(IDEAL, **changes)
     print("model record with %s, expecting %g" % (changes or "ideal cells", expected))
-    gain = model_bench.run_model(str(tmp_path), params, osdi)
+    gain = model_bench.run_model(str(tmp_path), params, VIEW, osdi)
     # The servo takes a few parts in 1e4 from the plateau.
     assert gain == pytest.approx(expected, rel=2e-3)
 
@@ -157,14 +267,24 @@ def test_model_record_known_gain(tmp_path, osdi, monkeypatch, changes, expected)
 @pytest.mark.parametrize("code", [0, 15])
 def test_model_record_trim_code(tmp_path, osdi, monkeypatch, code):
     monkeypatch.chdir(ROOT)
-    gain = model_bench.run_model(str(tmp_path), IDEAL, osdi, trimcode=code)
+    gain = model_bench.run_model(str(tmp_path), IDEAL, VIEW, osdi, trimcode=code)
     assert gain == pytest.approx(1000.0 / (1 - (code - 8) * 0.0053), rel=2e-3)
+
+
+@pytest.mark.parametrize("slope", [0.005, -0.005])
+def test_view_pedestal_moves_the_held_gain(tmp_path, osdi, monkeypatch, slope):
+    monkeypatch.chdir(ROOT)
+    print("model record with a held pedestal of %+g of the level" % slope)
+    a, b = model_bench.pedestal((0.6, 0.3), (-0.005 + 0.6 * slope, -0.005 + 0.3 * slope), 1.8)
+    view = dict(VIEW, pedestal_a=a, pedestal_b=b)
+    gain = model_bench.run_model(str(tmp_path), IDEAL, view, osdi)
+    assert gain == pytest.approx(1000.0 * (1 + slope), rel=1e-3)
 
 
 def test_model_offset_is_cancelled(tmp_path, osdi, monkeypatch):
     monkeypatch.chdir(ROOT)
     params = dict(IDEAL, vos=2e-3)
-    assert model_bench.run_model(str(tmp_path), params, osdi) == pytest.approx(1000.0, rel=2e-3)
+    assert model_bench.run_model(str(tmp_path), params, VIEW, osdi) == pytest.approx(1000.0, rel=2e-3)
 
 
 @pytest.fixture
@@ -182,7 +302,7 @@ def fake_model_run(monkeypatch):
 def test_run_model_reads_its_record(tmp_path, fake_model_run, monkeypatch):
     monkeypatch.chdir(ROOT)
     fake_model_run(held_record(1012.5))
-    assert model_bench.run_model(str(tmp_path), IDEAL, "x.osdi") == pytest.approx(1012.5, rel=1e-3)
+    assert model_bench.run_model(str(tmp_path), IDEAL, VIEW, "x.osdi") == pytest.approx(1012.5, rel=1e-3)
 
 
 def test_run_model_missing_record_fails(tmp_path, fake_model_run, monkeypatch):
@@ -191,7 +311,7 @@ def test_run_model_missing_record_fails(tmp_path, fake_model_run, monkeypatch):
     (tmp_path / "chain.txt").write_text("0 0\n1e-6 0.4\n")
     fake_model_run(None)
     with pytest.raises(measure.MeasurementError):
-        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+        model_bench.run_model(str(tmp_path), IDEAL, VIEW, "x.osdi")
 
 
 def test_run_model_swapped_phase_fails(tmp_path, fake_model_run, monkeypatch):
@@ -199,7 +319,7 @@ def test_run_model_swapped_phase_fails(tmp_path, fake_model_run, monkeypatch):
     time, value = held_record(1000.0)
     fake_model_run((time, 0.2 - value))
     with pytest.raises(measure.MeasurementError):
-        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+        model_bench.run_model(str(tmp_path), IDEAL, VIEW, "x.osdi")
 
 
 def test_run_model_garbled_record_fails(tmp_path, fake_model_run, monkeypatch):
@@ -208,7 +328,7 @@ def test_run_model_garbled_record_fails(tmp_path, fake_model_run, monkeypatch):
     value[len(value) // 2] = numpy.nan
     fake_model_run((time, value))
     with pytest.raises(measure.MeasurementError):
-        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+        model_bench.run_model(str(tmp_path), IDEAL, VIEW, "x.osdi")
 
 
 def test_run_model_ngspice_error_fails(tmp_path, monkeypatch):
@@ -219,7 +339,7 @@ def test_run_model_ngspice_error_fails(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0)
     monkeypatch.setattr(model_bench.subprocess, "run", run)
     with pytest.raises(trim_bench.SimulationError):
-        model_bench.run_model(str(tmp_path), IDEAL, "x.osdi")
+        model_bench.run_model(str(tmp_path), IDEAL, VIEW, "x.osdi")
 
 
 def part(error, span=0.08):
@@ -237,12 +357,24 @@ def test_search_lands_within_one_percent(error, code):
     assert off == pytest.approx(100 * abs(gain / 1000 - 1))
 
 
-def test_short_trim_span_reports_its_error():
-    # A trim of +/-0.4% leaves most of +3% in place: the nearest code is 0, at about 2.6%.
+def test_short_trim_span_keeps_the_reset_code():
+    # A trim of +/-0.4% cannot reach +3%, so the procedure refuses and the part keeps code 8.
     found, gain, off = trim_model.trimmed_error(part(0.03, span=0.008), log=None)
-    assert found == 0
-    assert off == pytest.approx(100 * (1.03 / (1 + 8 * 0.008 / 15) - 1), rel=1e-6)
-    assert off > 1.0
+    assert found == 8
+    assert off == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("fault, bad", [("not a number", lambda code: float("nan")),
+                                        ("not a number at code 8", lambda code: float("nan") if code == 8 else 1000.0),
+                                        ("backwards", lambda code: 1030.0 * (1 - (code - 8) * 0.08 / 15))])
+def test_refused_search_never_passes(fault, bad):
+    print("trim search on a measurement %s" % fault)
+    if fault.startswith("not a number"):
+        with pytest.raises(measure.MeasurementError):
+            trim_model.trimmed_error(bad, log=None)
+    else:
+        found, gain, off = trim_model.trimmed_error(bad, log=None)
+        assert found == 8 and off == pytest.approx(3.0, rel=1e-9)
 
 
 def test_search_garbled_measurement_fails():
@@ -254,10 +386,10 @@ def test_search_garbled_measurement_fails():
 
 def test_trim_model_main_fails_on_a_garbled_model_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(model_bench, "block_parameters", lambda work: dict(IDEAL))
+    monkeypatch.setattr(model_bench, "block_parameters", lambda work: (dict(IDEAL), dict(VIEW)))
     monkeypatch.setattr(model_bench, "compile_model", lambda folder: "x.osdi")
 
-    def run_model(folder, params, osdi, trimcode=8):
+    def run_model(folder, params, view, osdi, trimcode=8):
         raise measure.MeasurementError("a level is missing")
     monkeypatch.setattr(model_bench, "run_model", run_model)
     with pytest.raises(measure.MeasurementError):
@@ -324,7 +456,7 @@ def test_model_record_short(tmp_path, osdi, monkeypatch):
     monkeypatch.chdir(ROOT)
     print("0.3 ms model record without noise")
     time = numpy.arange(0, 0.31e-3, 20e-9)
-    differences = model_bench.run_record(str(tmp_path), IDEAL, osdi, (time, 0 * time), stop=0.3e-3)
+    differences = model_bench.run_record(str(tmp_path), IDEAL, VIEW, osdi, (time, 0 * time), stop=0.3e-3)
     assert differences.size == 199
     assert differences.mean() == pytest.approx(0.4, rel=3e-3)
     assert differences.std() < 1e-4
@@ -349,68 +481,18 @@ def test_settled_offset_refuses_a_short_or_garbled_record():
         model_bench.settled_offset(samples)
 
 
-@pytest.fixture
-def key_files(tmp_path, monkeypatch):
-    """A header, a netlist and two block decks, one including a cell file, in a scratch project."""
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "trim.spice").write_text("r1 a b 1k\n")
-    (tmp_path / "cells.sp").write_text("* cells\n.include cells/trim.spice\n")
-    (tmp_path / "servo.sp").write_text("* servo\nr2 a b 2k\n")
-    (tmp_path / "header.spice").write_text("* tt\n.include /opt/kit/models.spice\n")
-    (tmp_path / "netlist.spice").write_text(".subckt x a b\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setattr(model_bench, "CELLS_DECK", "cells.sp")
-    monkeypatch.setattr(model_bench, "SERVO_DECK", "servo.sp")
-    return tmp_path
-
-
-def test_parameter_key_follows_the_project_files(key_files):
-    first = model_bench.parameter_key()
-    assert model_bench.parameter_key() == first
-    (key_files / "cells" / "trim.spice").write_text("r1 a b 1.1k\n")
-    second = model_bench.parameter_key()
-    assert second != first
-    (key_files / "netlist.spice").write_text(".subckt x a b c\n.ends\n")
-    assert model_bench.parameter_key() not in (first, second)
-
-
-def test_block_parameters_simulated_once(key_files, monkeypatch):
+def test_block_parameters_simulate_every_time(tmp_path, monkeypatch):
     calls = []
 
     def simulate(work):
         calls.append(work)
-        return dict(IDEAL)
+        return dict(IDEAL), dict(VIEW)
 
     monkeypatch.setattr(model_bench, "simulate_blocks", simulate)
-    print("two benches ask for the block parameters of one netlist")
-    first = model_bench.block_parameters(str(key_files / "one"), cache=str(key_files / "cache"))
-    second = model_bench.block_parameters(str(key_files / "two"), cache=str(key_files / "cache"))
-    assert len(calls) == 1 and first == second == IDEAL
-    assert (key_files / "two" / "model_params.spice").read_text().startswith(".model readout_params")
-    (key_files / "netlist.spice").write_text(".subckt y a b\n.ends\n")
-    model_bench.block_parameters(str(key_files / "three"), cache=str(key_files / "cache"))
-    assert len(calls) == 2
-
-
-def test_block_parameters_refuse_a_garbled_store(key_files, monkeypatch):
-    monkeypatch.setattr(model_bench, "simulate_blocks", lambda work: dict(IDEAL))
-    cache = key_files / "cache"
-    model_bench.block_parameters(str(key_files / "one"), cache=str(cache))
-    stored = next(cache.glob("*.json"))
-    stored.write_text('{"a1": NaN}')
-    with pytest.raises(model_bench.ModelError):
-        model_bench.block_parameters(str(key_files / "two"), cache=str(cache))
-    stored.write_text("{garbled")
-    with pytest.raises(model_bench.ModelError):
-        model_bench.block_parameters(str(key_files / "two"), cache=str(cache))
-
-
-def test_parameter_key_ignores_paths_and_comments(key_files, monkeypatch):
-    first = model_bench.parameter_key()
-    other = key_files / "copy"
-    other.mkdir()
-    (other / "netlist.spice").write_text("* The cells of another bench\n.subckt x a b\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(other / "netlist.spice"))
-    assert model_bench.parameter_key() == first
+    print("two benches ask for the block parameters at one corner")
+    model_bench.block_parameters(str(tmp_path / "one"))
+    model_bench.block_parameters(str(tmp_path / "two"))
+    assert calls == [str(tmp_path / "one"), str(tmp_path / "two")]
+    card = (tmp_path / "two" / "model_params.spice").read_text()
+    assert card.startswith(".model readout_params readout_model ")
+    assert ".param sampler_ron=150" in card

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from readout import measure, model_bench, trim_bench, trim_model
-from test_model import IDEAL, osdi  # noqa: F401
+from test_model import IDEAL, VIEW, osdi  # noqa: F401
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
@@ -25,12 +25,25 @@ def test_source_density_known_answer():
     assert ratio == pytest.approx(math.sqrt(358.15 / 253.15), rel=1e-9)
 
 
-def test_input_density_of_the_tt_log():
-    print("reading en_nv of the tt noise log and adding the source")
-    chain, density = trim_model.input_density((CASES / "noise_tt.log").read_text(), 27)
+def noise_log(monkeypatch, text):
+    """Stand in for the noise deck's run with a log."""
+    folders = []
+
+    def simulate(body, folder, *rest, **options):
+        folders.append(folder)
+        return text
+    monkeypatch.setattr(trim_bench, "simulate", simulate)
+    return folders
+
+
+def test_chain_noise_of_the_tt_log(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("reading en_nv of the tt noise log")
+    folders = noise_log(monkeypatch, (CASES / "noise_tt.log").read_text())
+    chain = model_bench.chain_noise(str(tmp_path))
     assert 1e9 * chain == pytest.approx(CHAIN_NV, rel=1e-9)
-    assert 1e9 * density == pytest.approx(math.hypot(CHAIN_NV, SOURCE_NV), rel=1e-3)
-    assert 1e9 * density == pytest.approx(16.352, rel=1e-3)
+    assert folders == [str(tmp_path / "noise")]
+    assert 1e9 * math.hypot(chain, trim_model.source_density(27)) == pytest.approx(16.352, rel=1e-3)
 
 
 @pytest.mark.parametrize("line, fault", [
@@ -40,17 +53,15 @@ def test_input_density_of_the_tt_log():
     ("en_nv = -1.3583871053e+01\n", "negative"),
     ("en_nv = 13.58nV\n", "garbled"),
     ("en_nv = 1.3583871053e+01\nen_nv = 1.3583871053e+01\n", "repeated"),
+    ("", "empty log"),
 ])
-def test_input_density_refuses_a_bad_figure(line, fault):
+def test_chain_noise_refuses_a_bad_figure(tmp_path, monkeypatch, line, fault):
+    monkeypatch.chdir(ROOT)
     print("noise log with a %s en_nv" % fault)
     text = (CASES / "noise_tt.log").read_text().replace("en_nv = 1.3583871053e+01\n", line)
+    noise_log(monkeypatch, text if fault != "empty log" else "")
     with pytest.raises(model_bench.ModelError):
-        trim_model.input_density(text, 27)
-
-
-def test_input_density_refuses_an_empty_log():
-    with pytest.raises(model_bench.ModelError):
-        trim_model.input_density("", 27)
+        model_bench.chain_noise(str(tmp_path))
 
 
 def unclocked_record(gain, periods, sigma=0.0, seed=9, high_first=True, step=trim_bench.STEP):
@@ -149,7 +160,7 @@ def test_noisy_trial_reads_its_record(tmp_path, fake_record_run, monkeypatch):
     monkeypatch.chdir(ROOT)
     install, decks = fake_record_run
     install(unclocked_record(991.3, 150))
-    gain = trim_model.noisy_trial(str(tmp_path), IDEAL, "x.osdi", 5, 16e-9, 7, periods=50, log=None)
+    gain = trim_model.noisy_trial(str(tmp_path), IDEAL, VIEW, "x.osdi", 5, 16e-9, 7, periods=50, log=None)
     assert gain == pytest.approx(991.3, rel=1e-9)
     assert ".param trimcode=5\n" in decks[0]
 
@@ -166,7 +177,7 @@ def test_noisy_trial_missing_record_fails(tmp_path, fake_record_run, monkeypatch
     install, _ = fake_record_run
     install(None)
     with pytest.raises(measure.MeasurementError):
-        trim_model.noisy_trial(str(tmp_path), IDEAL, "x.osdi", 8, 16e-9, 7, periods=50, log=None)
+        trim_model.noisy_trial(str(tmp_path), IDEAL, VIEW, "x.osdi", 8, 16e-9, 7, periods=50, log=None)
 
 
 def test_noisy_trial_garbled_record_fails(tmp_path, fake_record_run, monkeypatch):
@@ -176,18 +187,20 @@ def test_noisy_trial_garbled_record_fails(tmp_path, fake_record_run, monkeypatch
     value[2000] = numpy.inf
     install((time, value))
     with pytest.raises(measure.MeasurementError):
-        trim_model.noisy_trial(str(tmp_path), IDEAL, "x.osdi", 8, 16e-9, 7, periods=50, log=None)
+        trim_model.noisy_trial(str(tmp_path), IDEAL, VIEW, "x.osdi", 8, 16e-9, 7, periods=50, log=None)
 
 
 @pytest.fixture
 def noise_bench(tmp_path, monkeypatch):
-    """main_noise with the blocks, the compiler and the noise deck stood in for."""
+    """main_records with the blocks, the compiler, the noise deck and the long records stood in for."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(model_bench, "block_parameters", lambda work: dict(IDEAL))
+    monkeypatch.setattr(model_bench, "block_parameters", lambda work: (dict(IDEAL), dict(VIEW)))
     monkeypatch.setattr(model_bench, "compile_model", lambda folder: "x.osdi")
-    log = {"text": (CASES / "noise_tt.log").read_text()}
-    monkeypatch.setattr(trim_bench, "simulate", lambda body, folder: log["text"])
+    log = {"text": (CASES / "noise_tt.log").read_text(), "records": []}
+    monkeypatch.setattr(trim_bench, "simulate", lambda body, folder, *rest, **options: log["text"])
+    monkeypatch.setattr(model_bench, "main_record",
+                        lambda work, params, view, osdi, density: log["records"].append(density))
     return log
 
 
@@ -195,15 +208,15 @@ def model_gain(part, code):
     return 1000.0 * part["a1"] / IDEAL["a1"] / (1 - (code - 8) * IDEAL["trim_step"])
 
 
-def test_main_noise_judges_the_kept_code_without_noise(noise_bench, monkeypatch, capsys):
+def test_main_records_judge_the_kept_code_without_noise(noise_bench, monkeypatch, capsys):
     # Every trial reads 0.3% low, which moves the plus search one code above its nearest.
-    def trial(folder, part, osdi, code, density, seed, log=print):
+    def trial(folder, part, view, osdi, code, density, seed, log=print):
         assert 1e9 * density == pytest.approx(16.352, rel=1e-3)
         return model_gain(part, code) * 0.997
     monkeypatch.setattr(trim_model, "noisy_trial", trial)
     monkeypatch.setattr(model_bench, "run_model",
-                        lambda folder, part, osdi, trimcode: model_gain(part, trimcode))
-    trim_model.main_noise()
+                        lambda folder, part, view, osdi, trimcode: model_gain(part, trimcode))
+    trim_model.main_records()
     printed = capsys.readouterr().out
     assert "noise_density_nv = 16.35" in printed
     assert "code_noise_plus = 3\n" in printed and "code_noise_minus = 14\n" in printed
@@ -212,30 +225,36 @@ def test_main_noise_judges_the_kept_code_without_noise(noise_bench, monkeypatch,
     assert plus == pytest.approx(0.34, abs=0.01)
     assert "error_plus_noise_pct = %.4f\n" % plus in printed
     assert "error_minus_noise_pct = %.4f\n" % minus in printed
+    # the flicker and mismatch records take the chain's own density, without the source's
+    assert len(noise_bench["records"]) == 1
+    assert 1e9 * noise_bench["records"][0] == pytest.approx(CHAIN_NV, rel=1e-9)
 
 
-def test_main_noise_fails_without_a_noise_figure(noise_bench):
+def test_main_records_fail_without_a_noise_figure(noise_bench):
     noise_bench["text"] = noise_bench["text"].replace("en_nv", "en_mv")
     with pytest.raises(model_bench.ModelError):
-        trim_model.main_noise()
+        trim_model.main_records()
 
 
-def test_main_noise_fails_without_a_temperature(noise_bench, monkeypatch):
+def test_main_records_fail_without_a_temperature(noise_bench, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(KeyError):
-        trim_model.main_noise()
+        trim_model.main_records()
 
 
 def test_unclocked_trial_matches_the_clocked_record(tmp_path, osdi, monkeypatch):  # noqa: F811
     monkeypatch.chdir(ROOT)
-    print("0.3 ms noisy record, sampler clocked and held closed")
-    periods, density, seed = 200, 16e-9, 4
-    gain = trim_model.noisy_trial(str(tmp_path / "unclocked"), IDEAL, osdi, 8, density, seed, periods=periods)
+    # The cells' second-order responses pass some 50 mV rms of noise a sample, so the trial needs
+    # 800 periods to hold its levels' spread under 2% of the step.
+    print("0.9 ms noisy record, sampler clocked and held closed")
+    periods, density, seed = 800, 16e-9, 4
+    gain = trim_model.noisy_trial(str(tmp_path / "unclocked"), IDEAL, VIEW, osdi, 8, density, seed,
+                                periods=periods)
 
     stop = (model_bench.SETTLE_PERIODS + periods) * measure.CHOP_PERIOD + 0.15e-6
     time, white, _ = model_bench.input_noise(stop + 1e-6, model_bench.NOISE_STEP, density,
                                              model_bench.FLICKER_CORNER, seed)
-    differences = model_bench.run_record(str(tmp_path / "clocked"), IDEAL, osdi, (time, white), stop=stop,
+    differences = model_bench.run_record(str(tmp_path / "clocked"), IDEAL, VIEW, osdi, (time, white), stop=stop,
                                          clocked=True)
     assert differences.size == periods
 
