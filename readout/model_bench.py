@@ -189,6 +189,11 @@ def pedestal(levels, pedestals, vdd, hold=HOLD_CAP, coupling=PEDESTAL_CAP):
     return offset / scale, slope / scale
 
 
+def pedestal_slope(view, vdd):
+    """b of the view's pedestal a + b V, the relative gain that holding adds to a differential level."""
+    return -(vdd / 2) * PEDESTAL_CAP / (HOLD_CAP + PEDESTAL_CAP) * view["pedestal_b"]
+
+
 def parameters(blocks, servo, vdd):
     """Model parameters from the block and servo figures."""
     # trim step from both ends of the trim, gain as 1 / (1 - (code - 8) step)
@@ -480,9 +485,12 @@ def record_samples(folder, params, view, osdi, noise, stop=RECORD_LENGTH, clocke
     record = run_deck(folder, "record.sp", "model long record", body, "record.txt", "model record")
 
     # Clocked, the deck prints on a 50 ns grid 5 ns before each sampling edge, in the hold phase.
+    # Held closed, the switch never leaves its pedestal, so the samples take its slope here.
     time, value = measure.read_wrdata(record)
-    guard = 5e-9 if clocked else TRACK_GUARD
-    return measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=guard)
+    if clocked:
+        return measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=5e-9)
+    slope = pedestal_slope(view, float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    return (1 + slope) * measure.held_samples(time, value, trim_bench.FIRST_EDGE, guard=TRACK_GUARD)
 
 
 def run_record(folder, params, view, osdi, noise, stop=RECORD_LENGTH, clocked=False):

@@ -146,9 +146,20 @@ def main():
     print("gain = %.3f" % final)
 
 
+def main_curve():
+    """The held-step gain that the procedure reads at every trim code, at the corner."""
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    for code in range(2 ** trim.BITS):
+        gain = run_chain(code, os.path.join(work, "code_%02d" % code), search=False)
+        print("trim_code %d gain %.4f" % (code, gain))
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["curve"]:
+            main_curve()
+        else:
+            main()
     except (measure.MeasurementError, trim.TrimError, SimulationError, KeyError, OSError) as error:
         print("trim: %s" % error)
         sys.exit(1)

@@ -248,16 +248,20 @@ def test_unclocked_trial_matches_the_clocked_record(tmp_path, osdi, monkeypatch)
     # 800 periods to hold its levels' spread under 2% of the step.
     print("0.9 ms noisy record, sampler clocked and held closed")
     periods, density, seed = 800, 16e-9, 4
-    gain = trim_model.noisy_trial(str(tmp_path / "unclocked"), IDEAL, VIEW, osdi, 8, density, seed,
+    # a pedestal of +0.5% of the level, which the clocked record holds and the unclocked one adds
+    a, b = model_bench.pedestal((0.6, 0.3), (-0.002, -0.0035), 1.8)
+    view = dict(VIEW, pedestal_a=a, pedestal_b=b)
+    gain = trim_model.noisy_trial(str(tmp_path / "unclocked"), IDEAL, view, osdi, 8, density, seed,
                                 periods=periods)
 
     stop = (model_bench.SETTLE_PERIODS + periods) * measure.CHOP_PERIOD + 0.15e-6
     time, white, _ = model_bench.input_noise(stop + 1e-6, model_bench.NOISE_STEP, density,
                                              model_bench.FLICKER_CORNER, seed)
-    differences = model_bench.run_record(str(tmp_path / "clocked"), IDEAL, VIEW, osdi, (time, white), stop=stop,
+    differences = model_bench.run_record(str(tmp_path / "clocked"), IDEAL, view, osdi, (time, white), stop=stop,
                                          clocked=True)
     assert differences.size == periods
 
     # same noise, so only the solver's steps part them; the noise alone is about 0.5% here
     assert differences.std(ddof=1) > 0.01
     assert gain == pytest.approx(differences.mean() / trim_bench.STEP, rel=3e-4)
+    assert gain == pytest.approx(1005.0, rel=3e-3)

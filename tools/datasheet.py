@@ -64,8 +64,21 @@ def figure(pyplot, title):
     return fig, axis
 
 
-def save(fig, name):
+def commit():
+    """The commit that the curves come from, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                          check=False).stdout.strip()
+    if not head:
+        raise DatasheetError("the tree is not a git checkout, so the curves cannot name their commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True, check=False).stdout.strip()
+    return head + (" with changes" if dirty else "")
+
+
+def save(fig, name, source):
     path = os.path.join(OUT, name)
+    fig.text(0.99, 0.01, "make datasheet, commit %s" % source, fontsize=6, ha="right", va="bottom",
+             color="grey")
     fig.tight_layout()
     fig.savefig(path)
     print("datasheet: wrote %s" % path)
@@ -77,6 +90,7 @@ def plot_all():
     from matplotlib import pyplot
 
     os.makedirs(OUT, exist_ok=True)
+    source = commit()
 
     # gain against frequency
     fig, axis = figure(pyplot, "Gain against frequency, tt, gain_cell extracted")
@@ -87,7 +101,7 @@ def plot_all():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.legend(fontsize=8)
-    save(fig, "gain_ac.png")
+    save(fig, "gain_ac.png", source)
 
     # held step response
     time, value = measure.read_wrdata(os.path.join(run_folder("chain", "tt"), "chain.txt"))
@@ -95,7 +109,7 @@ def plot_all():
     axis.plot(time * 1e6, value * 1e3, linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("outp - outn (mV)")
-    save(fig, "step.png")
+    save(fig, "step.png", source)
 
     # noise spectrum
     frequency, noise = measure.read_wrdata(os.path.join(run_folder("curve_noise", "tt"), "noise_spectrum.txt"))
@@ -103,7 +117,7 @@ def plot_all():
     axis.loglog(frequency, noise * 1e9)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise (nV/rtHz)")
-    save(fig, "noise.png")
+    save(fig, "noise.png", source)
 
     # spectrum of the thd bench's held samples
     time, value = measure.read_wrdata(os.path.join(run_folder("thd", THD_CORNER), "thd.txt"))
@@ -121,16 +135,16 @@ def plot_all():
     axis.bar(bins / THD_CYCLES, level - floor, width=0.5, bottom=floor)
     axis.set_xlabel("harmonic of 1 MHz")
     axis.set_ylabel("level (dBc)")
-    save(fig, "thd.png")
+    save(fig, "thd.png", source)
 
     # gain against trim code
-    with open(os.path.join(run_folder("curve_trim", "tt"), "run.log")) as handle:
+    with open(os.path.join(run_folder("curve_trim", "tt"), "command.log")) as handle:
         gains = trim_gains(handle.read())
-    fig, axis = figure(pyplot, "Midband 60 dB gain against trim code, tt")
+    fig, axis = figure(pyplot, "Held-step 60 dB gain against trim code, tt")
     axis.plot(range(TRIM_CODES), gains, marker="o", markersize=3)
     axis.set_xlabel("trim code")
     axis.set_ylabel("gain")
-    save(fig, "trim.png")
+    save(fig, "trim.png", source)
 
     # gain-change settling on the model under readout_ctrl
     time, vout, boost, gain0, _ = settle_model.read_record(
@@ -151,7 +165,7 @@ def plot_all():
     axis.set_xlabel("time after the change (us), boost ends at the dashed line")
     axis.set_ylabel("|offset| (mV)")
     axis.legend(fontsize=8)
-    save(fig, "settle.png")
+    save(fig, "settle.png", source)
     pyplot.close("all")
 
 
