@@ -8,10 +8,12 @@ export FLOW_HOME
 CROSSED := ff_low_hot,ss_high_cold,sf_low_cold,sf_high_hot,sf_low_hot,fs_low_cold,fs_high_hot,fs_low_hot,ss_rlow_clow,ff_rhigh_chigh
 JOBS ?= 4
 CROSSED_BENCHES := chain stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
+# out_op alone follows a corner's ibias, so only it runs at the reference-current crossings
+CROSSED_BIAS := ss_rlow_clow_ib9,ss_rlow_clow_ib11,tt_ib9,tt_ib11
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps chain unit signoff test settle layout crossed datasheet logic flow clean
+.PHONY: all deps chain unit signoff test settle plate layout crossed datasheet logic flow clean
 
 all: chain
 
@@ -53,6 +55,7 @@ test: unit signoff
 # each block's shortest benches at the crossed corners, outside CI
 crossed: deps build/gds/gain_cell.gds
 	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log
+	$(SIGNOFF) sim corners/crossed.toml out_op --corner $(CROSSED_BIAS) -j $(JOBS) --out build/crossed_bias | tee build/crossed_bias.log
 
 # readout_ctrl's bench and reset test in Icarus, then its OpenROAD flow
 logic:
@@ -68,6 +71,10 @@ datasheet: deps build/gds/gain_cell.gds
 # gain change 00 to 11 with 4 mV of input offset, too long for CI
 settle: deps
 	$(SIGNOFF) sim signoff/readout.toml settle --corner tt
+
+# charge of the switched-out feedback capacitors at a gain change, gain_cell on its schematic
+plate: deps
+	$(SIGNOFF) sim signoff/readout.toml plate --corner tt --schematic --out build/plate
 
 clean:
 	rm -rf build
