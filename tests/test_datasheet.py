@@ -33,3 +33,25 @@ def test_trim_gains_garbled_value_fails():
 def test_trim_gains_empty_log_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.trim_gains("")
+
+
+def test_held_noise_of_a_flat_band():
+    # 10 uV/rtHz flat to 1 MHz, then nothing: 10 mV rms
+    frequency = [1e3, 1e6, 1.000001e6, 1e9]
+    density = [1e-5, 1e-5, 0.0, 0.0]
+    assert datasheet.held_noise(frequency, density) == pytest.approx(1e-5 * (1e6 - 1e3) ** 0.5, rel=1e-4)
+
+
+def test_held_noise_refuses_a_bad_spectrum():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.held_noise([1e6, 1e3], [1e-5, 1e-5])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.held_noise([1e3, 1e6], [1e-5, float("nan")])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.held_noise([1e3], [1e-5])
+
+
+def test_hold_ktc_known_answer():
+    # two 1 pF capacitors at 27 C: about 91 uV rms differential
+    assert datasheet.hold_ktc() == pytest.approx(91.0e-6, rel=0.01)
+    assert datasheet.hold_ktc(capacitance=4e-12) == pytest.approx(datasheet.hold_ktc() / 2, rel=1e-9)

@@ -1,5 +1,6 @@
 """Datasheet curves."""
 
+import math
 import os
 import re
 import subprocess
@@ -17,6 +18,7 @@ OUT = "doc/datasheet"
 TT_BENCHES = ["curve_gain_ac", "curve_noise", "curve_trim", "chain", "settle_model"]
 THD_CORNER = "ss_cold"
 TRIM_CODES = 16
+BOLTZMANN = 1.380649e-23
 
 # thd bench: four periods of 1 MHz from the edge after 1.1 us, 20 samples a period
 THD_FIRST_EDGE = 1.105e-6
@@ -55,6 +57,23 @@ def trim_gains(text):
     if sorted(gains) != list(range(TRIM_CODES)):
         raise DatasheetError("trim gains for codes %s, not 0 to %d" % (sorted(gains), TRIM_CODES - 1))
     return [gains[code] for code in range(TRIM_CODES)]
+
+
+def held_noise(frequency, density):
+    """rms of the held samples from the output's noise density, every band folded into them."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or not numpy.all(numpy.diff(frequency) > 0):
+        raise DatasheetError("the output noise spectrum is not a rising sweep")
+    if not (numpy.all(numpy.isfinite(density)) and numpy.all(density >= 0)):
+        raise DatasheetError("the output noise spectrum holds a bad density")
+    power = density ** 2
+    return math.sqrt(float(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(frequency))))
+
+
+def hold_ktc(temp=27.0, capacitance=1e-12):
+    """rms differential kT/C of two hold capacitors."""
+    return math.sqrt(2 * BOLTZMANN * (temp + 273.15) / capacitance)
 
 
 def figure(pyplot, title):
@@ -117,7 +136,14 @@ def plot_all():
     axis.loglog(frequency, noise * 1e9)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise (nV/rtHz)")
+    axis.set_xlim(1e3, 1e7)
     save(fig, "noise.png", source)
+
+    # held-sample noise estimate: the whole output spectrum folds into the samples
+    frequency, output = measure.read_wrdata(os.path.join(run_folder("curve_noise", "tt"), "output_noise.txt"))
+    held = held_noise(frequency, output)
+    print("datasheet: held samples carry %.1f mV rms differential at 60 dB, tt (.noise with the switch closed, "
+          "folded); the hold capacitors' kT/C alone is %.0f uV" % (1e3 * held, 1e6 * hold_ktc()))
 
     # spectrum of the thd bench's held samples
     time, value = measure.read_wrdata(os.path.join(run_folder("thd", THD_CORNER), "thd.txt"))

@@ -16,8 +16,11 @@ rsp sp inp 2.5k noisy=0
 rsn sn inn 2.5k noisy=0
 
 .control
-noise v(outp,outn) vin dec 10 1k 10meg
+* up to 10 GHz, past the switch's pole into the hold capacitor, so that the output's integral
+* holds the hold capacitors' kT/C
+noise v(outp,outn) vin dec 10 1k 10g
 setplot noise1
 wrdata noise_spectrum.txt inoise_spectrum
+wrdata output_noise.txt onoise_spectrum
 .endc
 .end

@@ -14,6 +14,8 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 ## Input cell
 
+**ota_se's bias mirrors mixed finger widths.** The reference diode xmd was one 16 um finger against 10 um fingers in the tail and sink, so each ratio was a ratio of unlike fingers. Every NMOS copy of ibn is now a count of one 8/1 finger (2 in xmd, 20 in the tail, 80 in the sink, 1 in each cascode-bias leg). The ratios hardly moved: the tail carried 8.93 times the reference at ss_cold before and 9.00 after, against 10, because at ss_cold the tail sits at a much lower Vds than the diode (a probe deck from input_op at ss_cold and ff_hot). pm_input, loop_gain_input, headroom_input, startup_input, noise, power and chain were run again and moved by less than 1% (signoff sim at tt, ss_cold and ff_hot on commit 2567a9d).
+
 **Open-loop gain of the plain two-stage OTA was far below 75 dB.** The LVT pair's output conductance (about 11 uS at 50 uA, L = 1 um) limits the first stage to about 37 dB, and the second stage into 5 kOhm gives 16 to 18 dB. Cascodes on the pair, biased from the tail node, lift the first stage to about 51 dB.
 
 **Bias mirrors at L = 0.5 um drew 412 uA.** Their output conductance let the second-stage sink draw 294 uA instead of 240 uA. The mirrors moved to L = 1 um with a sink ratio of 23.
@@ -50,7 +52,11 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 ## Output stage
 
-**The follower's sink left saturation at ss with low resistors.** The follower level is I R of the replica's resistor, so with low poly resistance at ss and 1.6 V it rested at 0.33 V, and the follower gain at the -0.2 V peak fell to 0.915 of its rest value (out_op at the crossed corner ss, 1.6 V, -20 C, low resistors and capacitors). The sinks are twice as wide (320/1), which gives 0.952 there. The level still follows the absolute resistance, so this corner keeps the least margin of the output stage.
+**The follower's sink left saturation at ss with low resistors.** The follower level is I R of the replica's resistor, so with low poly resistance at ss and 1.6 V it rested at 0.33 V, and the follower gain at the -0.2 V peak fell to 0.915 of its rest value (out_op at the crossed corner ss, 1.6 V, -20 C, low resistors and capacitors). The sinks are twice as wide (320/1), which gives 0.952 there. The level still followed the absolute resistance, which the next entry mends.
+
+**The follower's rest level followed I R.** vcmt came from the replica follower's 20 uA across 22 kOhm of res_high_po, so each follower rested at the replica's current times a poly resistance. At ss, 1.6 V, -20 C with low resistors and capacitors the follower rested at 0.335 V and its gain at the -0.2 V peak was 0.952 of its rest value, and with the reference at 9 uA it rested at 0.306 V and read 0.910 (out_op at those crossings, before the change). The level now comes from a replica of the sink at the peak. xmsrep, 3/32 of a sink on ibn, has the sink's Vdsat, and xmhold holds its drain at the Vgs difference from the 1/1 diode xmlev, 0.10 to 0.12 V above that Vdsat at every corner. The replica follower sits 0.2 V above that drain across rrep, so only the 0.2 V of the peak is still I R. The ratio is now 0.975 at the low-resistor crossing, 0.965 with 9 uA and 0.980 with 11 uA, and 0.988 to 0.990 at tt, ss_cold and ff_hot. vcmt fell 26 mV at ss_cold and rose 27 mV at ff_hot, and trim_cell keeps 69.5 mV of headroom at ss_cold and 104.2 mV at ff_hot (gain_op). The chain reads 999.99 at tt (out_op, gain_op and chain on commit c06a623; the crossings are in "Crossed corners").
+
+**The clock driver shares the analog supply.** xbuf1 and xbuf2 switch at the sampling edge from vdd. When the output stage is drawn, the driver takes its supply and ground from straps of its own, run straight to the vdd and vss pins, so its switching current never flows in the straps of the followers, the sinks or the hold capacitors; the two strap trees meet only at the pins.
 
 ## Gain cells
 
@@ -95,6 +101,8 @@ Each entry is a design failure met while the chain was brought up, with its caus
 **gain_op in the whole chain took 30 s an operating point.** With the cells alone and the whole chain in one deck every op needed gmin stepping on both. The bench now drives the chain alone and reads every figure after an ac run, which solves the operating point once.
 
 **The cascode-bias source of trim_cell's OTA left saturation at 1.6 V and 85 C.** xmcb feeds the cascode replica xmcd, whose gate rides on the tail, so in trim_cell, whose inputs sit near 1.05 V, it keeps only vdd less the common mode and the replica's Vgs. At 8/2 its Vdsat took the margin to -28.0 mV at fs, -1.3 mV at ff and 44.1 mV at sf, each at 1.6 V and 85 C (gain_op at the crossed corners). xmcb and its reference xmb2 are now 16/1, and the least margin of both cells in the chain is 80.9, 99.3 and 86.7 mV at those corners (gain_op, gain_cell on its schematic).
+
+**A switched-out feedback capacitor floats.** At 20 dB the 0 dB capacitor's plate cfp is cut from the summing node by both halves of its transmission gate, and at 0 dB the lead capacitor's plate cgp is, so each plate follows the output through its capacitor and drifts only by leakage. With the full-scale chopped step at 60 dB, cfp stood 24 mV from the summing node when the gain changed to 00, and cgp 21 mV when it changed back (plate bench at tt, gain_cell on its schematic, `make plate`). That puts 9.6 fC and 1.9 fC on the summing node, a step of about 24 mV at gain_cell's output that decays with R_f C_f, some 22 ns, and whose area, 0.5 nV s, is about 26 uV when the servo's 20 us averager spreads it. The gain change itself moves the output by the input offset times the change in gain, volts with 4 mV at the input, so the charge is left in place: the 819 us boost settles to within 5 mV by 260 to 529 us on the model, and the transistor record of the change 00 to 11 (`make settle`), whose lead capacitor plate dumps its charge in the same way, leaves 0.46 mV at the end of boost.
 
 ## Offset servo
 
@@ -200,13 +208,27 @@ The same benches, with the chain added, were run again on the mended design (`ma
 | loop_gain_input (at least 300) | 395.9 | 616.6 | 507.3 | 496 | 426.8 | 539.4 | 338.1 | 323.9 | 551.1 | 422.1 |
 | startup_input (at most 10) | 0.0004373 | 0.0003007 | 0.0001322 | 0.0002563 | 0.0006696 | 0.0003381 | 0.0005051 | 0.0003002 | 0.0002106 | 0.0002399 |
 
+The follower's rest level was then made to track its sink (the output stage's entries), and out_op was run alone at the crossings that bear on it, before and after the change, with the reference current at 9 and 11 uA as well (signoff sim of out_op at each corner of corners/crossed.toml, on commit 2758545 before and c06a623 after; the ibias crossings are `make crossed`'s second run). The least ratio is now 0.965, at the low-resistor crossing with 9 uA.
+
+| Crossing | follower gain at the peak over rest, before | after | follower rest level after (V) |
+|---|---|---|---|
+| tt | 0.9903 | 0.9896 | 0.436 |
+| ss_cold | 0.9923 | 0.9890 | 0.412 |
+| ff_hot | 0.9818 | 0.9877 | 0.444 |
+| ss 1.6 V -20 C, R and C low | 0.9521 | 0.9747 | 0.364 |
+| same, ibias 9 uA | **0.9097** | 0.9654 | 0.344 |
+| same, ibias 11 uA | 0.9715 | 0.9805 | 0.383 |
+| tt, ibias 9 uA | 0.9845 | 0.9864 | 0.410 |
+| tt, ibias 11 uA | 0.9934 | 0.9918 | 0.461 |
+| fs 1.6 V 85 C | 0.9861 | 0.9887 | 0.450 |
+
 ## Behavioural model
 
 **The first cells deck printed a gain with no value.** `let value = r3[0]` indexed a scalar after a one-point `ac lin 1`, and the bench's figure reader refused the blank value, so the bench exited 1. The deck reads the scalar itself.
 
-**The model reads 0.4% below the transistor chain.** The model gives 995.88 against 1000.07 at tt and 994.24 against 998.29 at ss_cold (model bench). The transistor chain's own AC midband at 100 kHz is 996.19, so the gap lies between the AC gain and the held samples of the transistor chain, most likely in the sampling switch's signal-dependent charge injection, which the model bench's switch lacks. It is inside the 2% row and is left as it is.
+**The model reads 0.4% below the transistor chain.** The model gave 995.88 against 1000.07 at tt and 994.24 against 998.29 at ss_cold (model bench). The transistor chain's own AC midband at 100 kHz was 996.19, so the gap lay between the AC gain and the held samples of the transistor chain. The cause is the sampling switch's pedestal, which the model's ideal switch lacked: the held sample carries -5.33 mV at a follower level of 0.636 V and -7.07 mV at 0.245 V (output_block at tt), a slope of +0.44%, so holding raises the differential gain by that much. The view now carries the pedestal (next entries).
 
-**The stretch row model_flicker reads 1.47.** The 10 ms record at tt gives 26.48 mV with white noise alone and 38.84 mV with 1/f noise of 1 MHz corner (model_record). Subtracting adjacent 500 ns phases passes the band near 1 MHz and its odd harmonics, where a 1 MHz corner puts as much 1/f noise as white noise, so only the flicker well below the chop rate cancels. A NumPy estimate of the same seeded noise through three ideal poles and the same demodulation, without the servo, gives 1.49, so the figure is not a fault of the model.
+**The stretch row model_flicker reads 1.47.** The 10 ms record at tt gives 26.48 mV with white noise alone and 38.84 mV with 1/f noise of 1 MHz corner (model_record). Subtracting adjacent 500 ns phases passes the band near 1 MHz and its odd harmonics, where a 1 MHz corner puts as much 1/f noise as white noise, so only the flicker well below the chop rate cancels. The figure is set by the demodulator's averaging window (five samples of each phase, and one phase less the next), not by the chain.
 
 **The model had no slew aid, and then kept its current off R_z.** Without the aid the model's servo slewed at the gm1 tail alone, 1.1 mV/us at the output, and 3 V of output offset after a gain change took milliseconds (a model record under readout_ctrl at tt). The servo deck now measures the integrator's slope in boost with no feedback at four averaged inputs (0.08 to 0.3 V), and model_bench fits the aid's law to it: about 97 nA in the model's differential current beyond a 71 mV threshold at tt. The aid drives intp and intn, which sit above R_z, so its current also drops across R_z. With that drop left out the model gave about 8 mV at the end of a 4096-cycle boost after the gain change 00 to 11 at tt, and with it 23.7 mV, because the drop reverses when the aid turns off near its threshold (model records of settle.sp at tt, parameters from the blocks of the CI run on 4c3b77f).
 
@@ -224,7 +246,19 @@ The same benches, with the chain added, were run again on the mended design (`ma
 
 **Long clocked model records were too slow for CI.** The sampler's clock edges took three quarters of model/record.sp's time, 18 s a ms. Long records hold the sampler closed and print the follower where the switch would open, with steps of at most 5 ns, 4.2 s a ms. A sample then differs from the clocked record's by about 0.5 mV rms, against some 40 mV of noise, and with 50 ns steps the difference was 1.6 mV rms with 17 mV outliers (the two decks on the same seeded noise at tt; trim_noise's unit test holds the gain of a 0.3 ms record to the clocked one within 3e-4). model_flicker reads 1.4667 unclocked against 1.4666 clocked (model_record at tt).
 
+**The model's parameters came from the whole chain and from the design.** Each cell's gain and pole were read at its ports inside one AC of the whole transistor chain, so their product was the chain's own 100 kHz gain, and the servo's tap transresistance (100 and 55 kOhm), R_z (the averager's time constant over C_int) and C_int (a copied array of units) were nominal. Every model bench also read these from a disk cache that an earlier bench of the run had written. Each model bench now simulates each block on its own bench at the corner, in its own folder: input_cell into gain_cell at 20 dB, gain_cell at both settings into trim_cell and the output stage, trim_cell at both settings and both ends of the trim into the output stage, the follower and sampler into 1 pF, and the servo. The tap transresistance is an AC current into the taps (99.83 and 54.94 kOhm at tt), C_int the servo's own plate units as the corner's netlist holds them, and R_z and gm1 the real and imaginary parts of the integrator's response at 500 Hz (334.4 kOhm at tt). The five block decks and the servo take about 45 s of CPU at a corner.
+
+**ngspice's switch element is open in AC.** The first AC of the chain bench on the model view read 8.85 at 60 dB against 996 on the transistors, while its transient gain was right. The view's sampler was an sw element, which AC analysis takes as open whatever its control, so only the pedestal source's coupling reached the hold capacitors. The switch is now a conductance that steps smoothly over 10 mV about vdd/2.
+
+**Single-pole cells gave the model two thirds of the bandwidth.** With each cell a single pole at its -3 dB frequency, the model's chain had 5.16 MHz against 8.03 MHz on the transistors at tt (model bench), because the cells peak slightly before they fall, which a single pole cannot follow. Each cell is now a second-order low pass whose natural frequency and quality factor are fitted at the frequencies where its block bench falls to 0.9 and to 0.707 of its midband gain (q from 0.40 to 0.85 at tt). The bandwidths then agree within 2.7% at ss_cold and 2.5% at ff_hot (6.41 against 6.59 MHz at ss_cold, model bench on commit 527dce0).
+
+**The view's pedestal followed the clock's edge rate.** With the pedestal source scaled by clk itself, part of the coupling landed while the smooth switch was still closing, so the held gain read 1005.6 with the harness's kit-inverter clock and 1002.9 with the model deck's 2 ns edges, against 1001.1 from the blocks' product and the measured slope (model chain records at tt). The source now steps as clk crosses vdd/4, where the switch is already open, and the model reads 1001.1. model_gain then reads 0.11% at tt, 0.31% at ss_cold and 0.07% at ff_hot, and the 40 and 20 dB gains agree within 0.1% (model bench at the three corners on commit 527dce0).
+
+**Long records held in track lost the pedestal.** The noisy trim trials hold the sampler closed, so they read the follower without the pedestal's +0.44%, and the plus search kept a code that read 999.77 with noise and 1004.29 on the clocked record without noise (model_record at tt). Records held in track now scale their samples by the pedestal's slope, and the unit test holds such a trial with a +0.5% pedestal to the clocked record within 3e-4.
+
 ## Column controller
+
+**The product bench ran a 24-cycle boost.** rtl/tb_readout_ctrl.sv declares BOOST_CYCLES = 24 for its short case, and rtl/run_logic.py passed no value to its product run, so the bench that was to hold the product's count ran at 24, and the reset test ran at its own default of 4096. run_logic.py now reads BOOST_CYCLES from rtl/readout_ctrl.sv, passes it to the product run, and fails when a bench reports another count; the reset test takes the design's own parameter (16384 cycles, 33178 checks, failures = 0 and unknown_outputs = 0, make logic).
 
 **The bench's first reset check saw every output unknown at 7 ns.** rst_n was declared with an initial 0, which gives Icarus no falling edge, so the asynchronous reset acted only at the first clock edge. The bench and the reset test now start rst_n unknown and drive it low at 1 ns, as a power-up reset does.
 
