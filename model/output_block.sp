@@ -25,7 +25,7 @@ xdut vdd 0 inp inn outp outn sfp sfn vcmt clk ib6 output_stage
 
 .control
 option klu
-save inp inn sfp sfn outp outn
+save inp inn sfp sfn outp outn clk vdd
 
 * follower gain and the switch's on resistance, held in track
 ac lin 1 100k 100k
@@ -52,5 +52,24 @@ echo "block_sf_p = $&fp_open"
 echo "block_sf_n = $&fn_open"
 echo "block_ped_p = $&ped_p"
 echo "block_ped_n = $&ped_n"
+
+* datasheet timing: hold droop to the next track, time from clk's falling edge to a held sample
+* within 0.1 mV of its final value, and from the rising edge to the follower within 0.1 mV again
+meas tran op_early find v(outp) at=83n
+meas tran op_late find v(outp) at=104n
+let droop_uv = 1e6*abs(op_late - op_early)
+echo "output_droop_uv = $&droop_uv"
+let half = v(vdd)[0]/2
+meas tran t_fall when v(clk)=half fall=2
+let lo_held = op_held - 1e-4
+let hi_held = op_held + 1e-4
+meas tran t_in when v(outp)=hi_held fall=last from=75n to=100n
+let valid_ns = 1e9*(t_in - t_fall)
+echo "output_valid_ns = $&valid_ns"
+meas tran t_rise when v(clk)=half rise=3
+let track_lo = fp_open - 1e-4
+meas tran t_track when v(outp)=track_lo rise=1 from=105n to=110n
+let track_ns = 1e9*(t_track - t_rise)
+echo "output_track_ns = $&track_ns"
 .endc
 .end

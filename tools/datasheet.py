@@ -10,12 +10,12 @@ import numpy
 
 sys.path.insert(0, os.getcwd())
 
-from readout import measure, settle_model  # noqa: E402
+from readout import measure, settle_model, trim_bench  # noqa: E402
 
 CONFIG = "tools/curves.toml"
 WORK = "build/datasheet"
 OUT = "doc/datasheet"
-TT_BENCHES = ["curve_gain_ac", "curve_noise", "curve_trim", "chain", "settle_model"]
+TT_BENCHES = ["curve_gain_ac", "curve_noise", "curve_trim", "curve_load", "chain", "settle_model"]
 THD_CORNER = "ss_cold"
 TRIM_CODES = 16
 BOLTZMANN = 1.380649e-23
@@ -171,6 +171,12 @@ def plot_all():
     axis.set_xlabel("trim code")
     axis.set_ylabel("gain")
     save(fig, "trim.png", source)
+
+    # held-step gain with capacitance added on the outputs
+    for load in ("0", "1p", "2p", "4p", "8p"):
+        time, value = measure.read_wrdata(os.path.join(run_folder("curve_load", "tt"), "load_%s.txt" % load))
+        gain = measure.record_gain(time, value, trim_bench.FIRST_EDGE, trim_bench.STEP)
+        print("datasheet: %s added on outp and outn, held-step gain %.3f at tt" % (load, gain))
 
     # gain-change settling on the model under readout_ctrl
     time, vout, boost, gain0, _ = settle_model.read_record(
