@@ -291,3 +291,71 @@ Figures name the bench and corner that made them; the rows are in the README's r
      - noted
      - None; no row holds the area.
      - this table.
+
+Review of the signed-off chain
+------------------------------
+
+Four readings of the signed-off chain (its netlists, its benches against their rows, the drawn cell
+with its extraction, and the model, logic and documents) found that some of the sign-off evidence was
+weaker than its rows. Cases T6 to T8 concern gain_cell's layout and are taken up with its redraw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The model benches shared block parameters through a disk cache that outlived the run, so the
+       folder that decided model_gain held none of its own block simulations.
+     - evidence
+     - No cache. Every model bench simulates its blocks in its own run folder; the tt-only long
+       records (trim with noise, flicker, load mismatch) share one bench, model_record.
+     - The model benches' logs (block_input, block_gain, block_trim, block_output and block_servo in
+       each run folder); unit test ``test_block_parameters_simulate_every_time``.
+   * - T2
+     - The stage gains were read inside one AC of the whole chain, whose product is the chain's own
+       gain, and the tap transresistance, R_z and C_int were nominal, so model_gain could only see the
+       AC-to-held-step gap.
+     - evidence
+     - Each block on its own bench at the corner, loaded by its next stage; the tap transresistance
+       from an AC current into the taps, C_int from the servo's own plate units, R_z and gm1 from the
+       integrator's response. Each cell a second-order low pass.
+     - Rows ``model_gain``, ``model_gain40``, ``model_gain20``, ``model_bandwidth`` and
+       ``model_highpass`` at three corners.
+   * - T3
+     - The model had no clk, ibias or sampled outputs, and each deck wrote an ideal 200 Ohm switch.
+     - evidence
+     - model/readout_view.spice: the macro's pins around the Verilog-A core and a sampler with the
+       transistor switch's on resistance and pedestal; the chain harness takes it by one include.
+     - The model bench runs the chain and ac benches on both views; unit tests of the swap and of the
+       pedestal's gain.
+   * - T4
+     - B and E sources stood in for gain_cell, trim_cell and the output stage in the benches that
+       decided servo_signal, pm_servo and servo_leakage, with an ideal chopped square.
+     - evidence
+     - Those rows run on the whole chain with the real clock and the detector's chopped step.
+     - ``servo_signal``, ``pm_servo`` and ``servo_leakage`` at three corners.
+   * - T5
+     - The follower's rest level was I R of a poly resistor, so with low resistors at 1.6 V and
+       -20 C the sink kept 20 to 40 mV at the -0.2 V peak (0.952 against 0.95, 0.910 with 9 uA).
+     - margin at risk
+     - vcmt from a replica of the sink at its peak plus 0.2 V.
+     - ``headroom_output`` at three corners, and out_op at the low-resistor and reference-current
+       crossings (doc/design_notes.md, "Crossed corners"). The row's bench still drives the output
+       stage from ideal sources at vcmt, which signoff/pending lists.
+   * - T9
+     - No document stated the held samples' noise (kT/C included) or the output load.
+     - documents
+     - The datasheet gives the held-sample noise estimate, the output load and the clock timing.
+     - doc/datasheet.md, "Timing" and "Curves".
+   * - T10
+     - The results tables labelled model and extracted rows "schematic" and flow rows "tt"; the
+       datasheet's gain-change timing disagreed with the RTL; trim.png plotted the AC gain.
+     - documents
+     - tools/results.py adds what each row simulates and the flow's corners; the timing is read
+       from rtl/readout_ctrl.sv; trim.png plots held-step chain records.
+     - README and datasheet tables; tests/test_results.py.

@@ -63,12 +63,15 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     parameter real vos = 0.0;
     parameter real en = 14e-9 from [0:inf);
 
+    // time scale of the cells' state equations
+    localparam real wref = `M_TWO_PI * 10e6;
+
     // logic threshold width of the pins
     parameter real vlogic = 0.05 from (0:inf);
 
     real half, g0, g1, bst, code, vin;
     real ga2, gw2, gq2, grt, ga3, gw3, gq3, w1;
-    real i1, vint, i2, gm1_code, tail_code, tav;
+    real i1, vint, i2, gm1_code, tail_code;
     real excess_p, excess_n, iaid;
 
     analog begin
@@ -95,18 +98,20 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
 
         // input_cell
         vin = V(inp, inn) + vos;
-        // x + x' / (q w) + x'' / w^2 = a vin, with V(ad) = x' / w
-        I(ad) <+ V(ad) - ddt(V(a)) / w1;
-        I(a) <+ V(a) + V(ad) / q1 + ddt(V(ad)) / w1 - a1 * vin;
+        // x + x' / (q w) + x'' / w^2 = a vin as two integrators, with V(ad) = x' / w. Every ddt
+        // has the constant 1 / wref, because a ddt scaled by a varying term needs an implicit
+        // equation, which failed to converge at a full-scale chop edge.
+        I(a) <+ ddt(V(a)) / wref - w1 / wref * V(ad);
+        I(ad) <+ ddt(V(ad)) / wref + w1 / wref * (V(ad) / q1 + V(a) - a1 * vin);
         // white_noise acts in .noise alone and is silent in a transient, so long records add
         // their seeded noise at the input from a file
-        I(a) <+ white_noise(a1 * a1 * en * en, "input");
+        I(ad) <+ white_noise(pow(w1 / wref * a1 * en, 2), "input");
 
         // offset servo: averager, gm1 into R_z and C_int, gm2
         // gm1's tail follows the gain code so that K gm1, and the high-pass corner, stay put.
-        tav = tau_av * (1 - bst * (1 - boost_av));
-        I(av) <+ V(av) - V(sfp, sfn);
-        I(av) <+ tav * ddt(V(av));
+        // boost shortens the averager by raising its conductance against a fixed tau_av
+        I(av) <+ (V(av) - V(sfp, sfn)) * (1 + bst * (1 / boost_av - 1));
+        I(av) <+ tau_av * ddt(V(av));
         tail_code = itail * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
         gm1_code = gm1 * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
         i1 = tail_code * tanh(gm1_code * V(av) / tail_code);
@@ -123,12 +128,12 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
         i2 = irange * tanh(gm2 * vint / irange);
 
         // gain_cell, with the servo current through its transresistance
-        I(bd) <+ V(bd) - ddt(V(b)) / gw2;
-        I(b) <+ V(b) + V(bd) / gq2 + ddt(V(bd)) / gw2 - (ga2 * V(a) - grt * i2);
+        I(b) <+ ddt(V(b)) / wref - gw2 / wref * V(bd);
+        I(bd) <+ ddt(V(bd)) / wref + gw2 / wref * (V(bd) / gq2 + V(b) - (ga2 * V(a) - grt * i2));
 
         // trim_cell
-        I(cd) <+ V(cd) - ddt(V(c)) / gw3;
-        I(c) <+ V(c) + V(cd) / gq3 + ddt(V(cd)) / gw3 - ga3 * V(b);
+        I(c) <+ ddt(V(c)) / wref - gw3 / wref * V(cd);
+        I(cd) <+ ddt(V(cd)) / wref + gw3 / wref * (V(cd) / gq3 + V(c) - ga3 * V(b));
 
         // follower outputs
         I(sfp, vss) <+ (V(sfp, vss) - (vout_cm + asf * V(c) / 2)) / rout;

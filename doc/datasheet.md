@@ -27,12 +27,26 @@ The gain codes are 00 for 20 dB, 01 and 10 for 40 dB, and 11 for 60 dB.
 | Input common mode | vdd/2 - 0.1 V to vdd/2 + 0.1 V |
 | Bias current | 10 uA |
 | Sampling clock | 20 MHz, 25 ns high |
-| Load | 1 pF a side, held by the macro's own switch |
+| Load | the macro's own 1 pF a side, which stands for the ADC's sampling capacitors (see Timing) |
 | Chopping rate | 1 MHz square wave at the input |
 
 ## Timing
 
-The output stage samples the follower while clk is high and holds while clk is low. Read the ADC during the low phase, after the falling edge of clk. At 60 dB the last five held samples of each chop half period spread by at most 0.063% of the step at tt, ss_cold and ff_hot, and by at most 0.082% at the crossed corners (row plateau).
+The output stage samples the follower while clk is high and holds while clk is low. Two kit inverters inside the output stage drive the sampling switches from clk, so clk may have any edge that a standard cell accepts. The hold instant follows clk's falling edge, and any jitter on that edge is sampling jitter.
+
+| Quantity | Value | Source |
+|---|---|---|
+| clk high (track) | 25 ns at 20 MHz; the output settles to the follower within 0.1 mV 0.21 ns after the rising edge at tt | output_block deck of the model bench, tt |
+| clk low (hold) | 25 ns at 20 MHz | |
+| outp, outn valid | 0.30 ns after clk falls through vdd/2, within 0.1 mV of the held value | output_block deck, tt |
+| droop over the hold | under 1 uV in 21 ns | output_block deck, tt |
+| pedestal | about -5 to -7 mV a side, common to both; its difference is +0.44% of the differential level, which the gain and the trim include | output_block deck, tt |
+
+The two 1 pF hold capacitors stand for the ADC's sampling capacitors: in the array the ADC samples outp and outn at the end of the hold, and any capacitance it or its wiring adds sits in parallel with them. Read the ADC during the low phase, from 1 ns after the falling edge of clk to the next rising edge. The chain's held-step gain with capacitance added on outp and outn is listed below (`make datasheet` at tt); the follower's 0.4 mA sink and the switch's on resistance set how much the track phase can charge.
+
+CAPACITANCE_TABLE
+
+At 60 dB the last five held samples of each chop half period spread by at most 0.063% of the step at tt, ss_cold and ff_hot, and by at most 0.082% at the crossed corners (row plateau).
 
 The offset servo's high-pass corner is 0.54 to 0.87 kHz at every gain code, far below the 1 MHz chopping rate, so a chopped square passes with flat plateaus and the detector's DC offset is cancelled.
 
@@ -53,12 +67,12 @@ Each request bit passes two synchroniser flops, and a new code is taken only whe
 | Sequence | What the controller does |
 |---|---|
 | power-up | hold rst_n low until the supply and ibias are up, then release it; boost runs 16384 cycles at 20 dB |
-| gain change | change gain_req; six clk cycles later (300 ns) gain0 and gain1 move on a falling edge of clk and boost runs 16384 cycles |
-| trim change | change trim_req; the code moves on a falling edge of clk after it has been stable, with no boost |
+| gain change | change gain_req; gain0 and gain1 move on the fourth falling edge of clk after the first edge that samples the request, once three samples agree, 200 to 250 ns after the request, and boost runs 16384 cycles |
+| trim change | change trim_req; the code moves on the same fourth falling edge, with no boost |
 
 The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. The offset stays within 5 mV from 327 us after the change at tt, 529 us at ss_cold and 260 us at ff_hot (00 to 11, the slower change), so the 819 us boost has a margin of at least 1.55, and at its end the offset is at most 0.36 mV (rows settle_model and boost_margin). The curve below shows both changes at tt.
 
-The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within 20 mV by the end of a 4096-cycle boost, a quarter of the controller's, and the output offset is at most 5.3 mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset).
+The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within STARTUP_SERVO mV by the end of the controller's 16384-cycle boost, and the output offset is at most STARTUP_OFFSET mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset).
 
 ## Setting the trim
 
@@ -74,7 +88,7 @@ code, gain, measured = trim.search(measure)
 
 ## Results
 
-The table is written by tools/results.py from the last `signoff run signoff/readout.toml`. The status column says schematic for every row, because only gain_cell is drawn. Every row whose bench contains gain_cell simulates its extracted netlist, except headroom_gain and ron_taps.
+The table is written by tools/results.py from the last `signoff run signoff/readout.toml`. Its last column says what each row simulates. Only gain_cell is drawn, so every transistor row whose bench contains gain_cell simulates its extracted netlist (C only) with the other cells' schematics, except headroom_gain and ron_taps, which read gain_cell's devices by name on its schematic. The model rows simulate the Verilog-A model with its parameters from the blocks' own benches at the corner, and the flow rows give the flow's own Liberty corners.
 
 <!-- results: generated by tools/results.py, do not edit by hand -->
 From `signoff run signoff/readout.toml` of 2026-12-21 11:18 on commit adc3696 (verdict PASS). Every row whose bench contains gain_cell simulates its extracted netlist, except headroom_gain and ron_taps, which read its devices on the schematic; the other cells are not drawn, so the status column says schematic. Rows printed as missed are on signoff/pending.
@@ -135,7 +149,7 @@ From `signoff run signoff/readout.toml` of 2026-12-21 11:18 on commit adc3696 (v
 
 ## Curves
 
-`make datasheet` writes these curves with tools/datasheet.py from the benches in tools/curves.toml and from the chain and thd benches, with gain_cell extracted.
+`make datasheet` writes these curves with tools/datasheet.py from the benches in tools/curves.toml and from the chain and thd benches, with gain_cell extracted. Each curve names the commit that made it.
 
 ![Gain against frequency](datasheet/gain_ac.png)
 
@@ -143,11 +157,13 @@ From `signoff run signoff/readout.toml` of 2026-12-21 11:18 on commit adc3696 (v
 
 ![Noise spectrum](datasheet/noise.png)
 
-The noise spectrum is an estimate from `.noise` with the sampling switch held closed. ngspice has no periodic noise analysis, so the noise that sampling folds down is not included.
+The noise spectrum is from `.noise` of the whole chain with gain_cell extracted and the sampling switch held closed. ngspice has no periodic noise analysis, so the held samples' noise is an estimate: sampling folds the whole output spectrum into the 10 MHz Nyquist band, so its integral is the held samples' rms noise, HELD_NOISE mV differential at 60 dB and tt (`make datasheet`). The hold capacitors' kT/C is part of it, about 91 uV rms differential at 27 C (28.8 nV/rtHz at the output over the Nyquist band), which is negligible beside the chain's own noise.
 
 ![Spectrum of the held samples](datasheet/thd.png)
 
 ![Gain against trim code](datasheet/trim.png)
+
+The trim curve is the held-step gain that the procedure reads, from a chain record at each code at tt.
 
 ![Offset after a gain change](datasheet/settle.png)
 
