@@ -41,15 +41,28 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
     parameter real vout_cm = 0.45;
     parameter real rout = 150 from (0:inf);
 
-    // offset servo at code 11, normal mode
+    // offset servo: gm1's tail and transconductance at each gain code, normal mode and boost
     parameter real tau_av = 20e-6 from (0:inf);
-    parameter real itail = 0.4e-9 from (0:inf);
-    parameter real gm1 = 18e-9 from (0:inf);
+    parameter real itail_11 = 0.7e-9 from (0:inf);
+    parameter real itail_10 = 1.3e-9 from (0:inf);
+    parameter real itail_01 = 7e-9 from (0:inf);
+    parameter real itail_00 = 13e-9 from (0:inf);
+    parameter real itailb_11 = 2.5e-9 from (0:inf);
+    parameter real itailb_10 = 4.5e-9 from (0:inf);
+    parameter real itailb_01 = 25e-9 from (0:inf);
+    parameter real itailb_00 = 45e-9 from (0:inf);
+    parameter real gm1_11 = 10e-9 from (0:inf);
+    parameter real gm1_10 = 18e-9 from (0:inf);
+    parameter real gm1_01 = 90e-9 from (0:inf);
+    parameter real gm1_00 = 160e-9 from (0:inf);
+    parameter real gm1b_11 = 32e-9 from (0:inf);
+    parameter real gm1b_10 = 56e-9 from (0:inf);
+    parameter real gm1b_01 = 290e-9 from (0:inf);
+    parameter real gm1b_00 = 520e-9 from (0:inf);
     parameter real c_int = 60e-12 from (0:inf);
     parameter real rz = 333e3 from [0:inf);
     parameter real gm2 = 28e-6 from (0:inf);
     parameter real irange = 24e-6 from (0:inf);
-    parameter real boost_gm1 = 3.6 from (0:inf);
     parameter real boost_av = 0.5 from (0:inf);
     parameter real aid_max = 100e-9 from [0:inf);
     parameter real aid_vth = 0.07 from [0:inf);
@@ -108,12 +121,19 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
         I(ad) <+ white_noise(pow(w1 / wref * a1 * en, 2), "input");
 
         // offset servo: averager, gm1 into R_z and C_int, gm2
-        // gm1's tail follows the gain code so that K gm1, and the high-pass corner, stay put.
+        // gm1's tail follows the gain code so that K gm1, and the high-pass corner, stay put; the
+        // model takes each code's tail and gm1 as the servo's own bench measures them.
         // boost shortens the averager by raising its conductance against a fixed tau_av
         I(av) <+ (V(av) - V(sfp, sfn)) * (1 + bst * (1 / boost_av - 1));
         I(av) <+ tau_av * ddt(V(av));
-        tail_code = itail * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
-        gm1_code = gm1 * (rt_hi * a3_hi) / (grt * ga3) * (1 + bst * (boost_gm1 - 1));
+        tail_code = (1 - bst) * (g0 * g1 * itail_11 + (1 - g0) * g1 * itail_10 + g0 * (1 - g1) * itail_01
+                                 + (1 - g0) * (1 - g1) * itail_00)
+                    + bst * (g0 * g1 * itailb_11 + (1 - g0) * g1 * itailb_10 + g0 * (1 - g1) * itailb_01
+                             + (1 - g0) * (1 - g1) * itailb_00);
+        gm1_code = (1 - bst) * (g0 * g1 * gm1_11 + (1 - g0) * g1 * gm1_10 + g0 * (1 - g1) * gm1_01
+                                + (1 - g0) * (1 - g1) * gm1_00)
+                   + bst * (g0 * g1 * gm1b_11 + (1 - g0) * g1 * gm1b_10 + g0 * (1 - g1) * gm1b_01
+                            + (1 - g0) * (1 - g1) * gm1b_00);
         i1 = tail_code * tanh(gm1_code * V(av) / tail_code);
 
         // boost's slew aid: no current inside +/- aid_vth, then up to aid_max

@@ -1,4 +1,4 @@
-model parameters: offset servo at code 11
+model parameters: offset servo
 .param b0=1 b1=1 bst=0 gain=99.75 vdc=0 vstep=0
 
 * supplies and bias
@@ -68,6 +68,42 @@ foreach mode 0 1
   meas ac fav when rav=hav fall=1
   echo "servo_fav_boost$mode = $&fav"
 end
+
+* tail and gm1 at the other gain codes, in both modes
+* The chain stand-in's gain follows the code, as in stab_servo, so the loop closes for the operating point.
+foreach code 10 01 00
+  if $code = 10
+    alterparam b0=0
+    alterparam b1=1
+    alterparam gain=54.86
+  end
+  if $code = 01
+    alterparam b0=1
+    alterparam b1=0
+    alterparam gain=9.975
+  end
+  if $code = 00
+    alterparam b0=0
+    alterparam b1=0
+    alterparam gain=5.49
+  end
+  foreach mode 0 1
+    alterparam bst=$mode
+    reset
+    op
+    let itail = abs(@m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id])
+    set itail = "$&itail"
+    ac lin 1 500 500
+    let w = 2*pi*500
+    let hz = (v(xdut.xcore.intp)-v(xdut.xcore.intn))/(v(xdut.xcore.avp)-v(xdut.xcore.avn))
+    let gm1 = -w*$cint*imag(hz)
+    echo "servo_itail_c{$code}_boost$mode = $itail"
+    echo "servo_gm1_c{$code}_boost$mode = $&gm1"
+  end
+end
+alterparam b0=1
+alterparam b1=1
+alterparam gain=99.75
 
 * injection range: no feedback and an offset that the servo cannot null
 alterparam bst=0

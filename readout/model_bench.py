@@ -30,9 +30,12 @@ PEDESTALS = ("ped_p", "ped_n")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 AID_POINTS = 4
+OTHER_CODES = ("10", "01", "00")
 SERVO_FIGURES = ("c_int", "itail_boost0", "gm1_boost0", "rz_boost0", "gm2_boost0", "fav_boost0",
                  "itail_boost1", "gm1_boost1", "fav_boost1", "range") + tuple(
-                     "aid_%s%d" % (kind, k) for k in range(AID_POINTS) for kind in "vi")
+                     "aid_%s%d" % (kind, k) for k in range(AID_POINTS) for kind in "vi") + tuple(
+                     "%s_c%s_boost%d" % (kind, code, mode) for code in OTHER_CODES for mode in (0, 1)
+                     for kind in ("itail", "gm1"))
 # the slew aid's onset width, a shape constant of the model
 AID_WIDTH = 0.005
 # the view's hold capacitor and the coupling capacitor of its pedestal
@@ -221,9 +224,8 @@ def parameters(blocks, servo, vdd):
         "vout_cm": (blocks["sf_p"] + blocks["sf_n"]) / 2,
         "tau_av": tau,
         "boost_av": servo["fav_boost0"] / servo["fav_boost1"],
-        "itail": servo["itail_boost0"],
-        "gm1": servo["gm1_boost0"],
-        "boost_gm1": servo["gm1_boost1"] / servo["gm1_boost0"],
+        "itail_11": servo["itail_boost0"], "itailb_11": servo["itail_boost1"],
+        "gm1_11": servo["gm1_boost0"], "gm1b_11": servo["gm1_boost1"],
         "c_int": servo["c_int"],
         "rz": servo["rz_boost0"],
         "gm2": servo["gm2_boost0"],
@@ -231,6 +233,11 @@ def parameters(blocks, servo, vdd):
         "irange": 2 * servo["range"],
         "aid_max": aid_max, "aid_vth": aid_vth, "aid_vs": aid_vs, "aid_vw": AID_WIDTH,
     }
+    for code in OTHER_CODES:
+        params["itail_%s" % code] = servo["itail_c%s_boost0" % code]
+        params["itailb_%s" % code] = servo["itail_c%s_boost1" % code]
+        params["gm1_%s" % code] = servo["gm1_c%s_boost0" % code]
+        params["gm1b_%s" % code] = servo["gm1_c%s_boost1" % code]
     for cell, tag in (("1", ""), ("2", "_hi"), ("2", "_lo"), ("3", "_hi"), ("3", "_lo")):
         fn, q = second_order(blocks["fp%s%s" % (cell, tag)], blocks["fg%s%s" % (cell, tag)])
         params["fn%s%s" % (cell, tag)] = fn
@@ -385,20 +392,21 @@ def chain_gain(folder, view, work, gaincode, nominal):
 
 
 def passband(folder, view, work):
-    """(-3 dB bandwidth in MHz, high-pass corner in kHz) at 60 dB from the ac bench on one view."""
+    """(-3 dB bandwidth in MHz, high-pass corner in kHz at 60 dB, high-pass corners in kHz at codes
+    00, 01 and 10) from the ac bench on one view."""
     log = harness_run(AC_DECK, folder, view, work)
     found = {}
-    for name in ("bw_mhz", "fhp_khz"):
+    for name, count in (("bw_mhz", 1), ("fhp_khz", 1), ("fhp_code_khz", 3)):
         values = re.findall(r"^%s\s*=\s*(\S+)\s*$" % name, log, re.M)
-        if len(values) != 1:
-            raise ModelError("the ac bench on the %s printed %s %d times" % (view, name, len(values)))
+        if len(values) != count:
+            raise ModelError("the ac bench on the %s printed %s %d times, not %d" % (view, name, len(values), count))
         try:
-            found[name] = float(values[0])
+            found[name] = [float(value) for value in values]
         except ValueError:
-            raise ModelError("the ac bench on the %s printed %s = %s" % (view, name, values[0]))
-        if not (math.isfinite(found[name]) and found[name] > 0):
-            raise ModelError("the ac bench on the %s printed %s = %g" % (view, name, found[name]))
-    return found["bw_mhz"], found["fhp_khz"]
+            raise ModelError("the ac bench on the %s printed %s = %s" % (view, name, ", ".join(values)))
+        if not all(math.isfinite(value) and value > 0 for value in found[name]):
+            raise ModelError("the ac bench on the %s printed %s = %s" % (view, name, found[name]))
+    return found["bw_mhz"][0], found["fhp_khz"][0], found["fhp_code_khz"]
 
 
 def error_pct(model, transistors):
@@ -528,7 +536,7 @@ def main_record(work, params, view, osdi, density):
     print("model_record: %g ms record, full-scale step, gm1's loads %g%% apart"
           % (RECORD_LENGTH * 1e3, 100 * LOAD_MISMATCH))
     # Loads of I/2 (1 +/- m/2) leave m I/4 a plate, which is m I/2 in the model's differential current.
-    planted = dict(params, ioff1=LOAD_MISMATCH * params["itail"] / 2)
+    planted = dict(params, ioff1=LOAD_MISMATCH * params["itail_11"] / 2)
     samples = record_samples(os.path.join(work, "record_mismatch"), planted, view, osdi, (time, 0 * white),
                              step=FULL_SCALE_STEP)
     print("offset_mismatch_mv = %.5g" % abs(1e3 * settled_offset(samples)))
@@ -570,9 +578,12 @@ def main():
     for view in ("model", "transistors"):
         print("model: ac bench on the %s" % view)
         bands[view] = passband(os.path.join(work, "ac_%s" % view), view, work)
-        print("model: %s, bandwidth %.4g MHz, high-pass corner %.4g kHz" % (view, *bands[view]))
+        print("model: %s, bandwidth %.4g MHz, high-pass corner %.4g kHz at 60 dB, %s kHz at codes 00, 01 and 10"
+              % (view, bands[view][0], bands[view][1], ", ".join("%.4g" % value for value in bands[view][2])))
     print("bw_error_pct = %.4f" % error_pct(bands["model"][0], bands["transistors"][0]))
     print("fhp_error_pct = %.4f" % error_pct(bands["model"][1], bands["transistors"][1]))
+    print("fhp_codes_error_pct = %.4f" % max(error_pct(model, transistors) for model, transistors
+                                             in zip(bands["model"][2], bands["transistors"][2])))
 
 
 if __name__ == "__main__":

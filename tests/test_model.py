@@ -19,8 +19,11 @@ IDEAL = {"a1": 10.0, "a2_hi": 10.0, "a2_lo": 1.0, "a3_hi": 10.0, "a3_lo": 1.0, "
          "fn1": 12e6, "q1": 0.6, "fn2_hi": 14e6, "q2_hi": 0.6, "fn2_lo": 20e6, "q2_lo": 0.6,
          "fn3_hi": 12e6, "q3_hi": 0.6, "fn3_lo": 20e6, "q3_lo": 0.6, "vout_cm": 0.45,
          "trim_step": 0.0053, "rt_hi": 100e3, "rt_lo": 55e3, "tau_av": 20e-6, "boost_av": 0.5,
-         "itail": 0.72e-9, "gm1": 10.2e-9, "boost_gm1": 3.2, "c_int": 61e-12, "rz": 330e3,
-         "gm2": 29.5e-6, "irange": 24e-6}
+         "c_int": 61e-12, "rz": 330e3, "gm2": 29.5e-6, "irange": 24e-6}
+# gm1's tail and gm1 scaled with the code so that K gm1 stays put, and 3.2 times in boost
+for code, scale in (("11", 1.0), ("10", 1e6 / 5.5e5), ("01", 10.0), ("00", 1e6 / 5.5e4)):
+    IDEAL.update({"itail_" + code: 0.72e-9 * scale, "gm1_" + code: 10.2e-9 * scale,
+                  "itailb_" + code: 3.2 * 0.72e-9 * scale, "gm1b_" + code: 3.2 * 10.2e-9 * scale})
 VIEW = {"sampler_ron": 150.0, "pedestal_a": 0.0, "pedestal_b": 0.0}
 BLOCK_FIGURES = sum((wanted for _, _, wanted in model_bench.BLOCK_DECKS), ())
 
@@ -192,7 +195,10 @@ def test_servo_parameters():
     assert params["irange"] == pytest.approx(2 * 11.9941e-6)
     tau = 1 / (2 * numpy.pi * 7807.04)
     assert params["tau_av"] == pytest.approx(tau)
-    assert params["boost_gm1"] == pytest.approx(3.20913 / 1.01574)
+    assert params["gm1b_11"] / params["gm1_11"] == pytest.approx(3.20913 / 1.01574)
+    # each code's tail and gm1 are the servo bench's own, not a scaled code 11
+    assert params["itail_00"] == servo["itail_c00_boost0"]
+    assert params["gm1b_10"] == servo["gm1_c10_boost1"]
     assert params["boost_av"] == pytest.approx(7807.04 / 15491)
     # about 97 nA of aid beyond 0.07 V, from the tt log
     assert params["aid_max"] == pytest.approx(97e-9, rel=0.05)
@@ -496,3 +502,26 @@ def test_block_parameters_simulate_every_time(tmp_path, monkeypatch):
     card = (tmp_path / "two" / "model_params.spice").read_text()
     assert card.startswith(".model readout_params readout_model ")
     assert ".param sampler_ron=150" in card
+
+
+def ac_log(bw="8.0", fhp="0.77", codes=("0.75", "0.76", "0.78")):
+    lines = ["bw_mhz = %s" % bw, "fhp_khz = %s" % fhp, "peak_db = 1e-5"]
+    lines += ["code %d midband gain 10" % k + "\nfhp_code_khz = %s" % value for k, value in enumerate(codes)]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("text, fault", [(ac_log(codes=("0.75", "0.76")), "a code missing"),
+                                         (ac_log(bw="nan"), "not finite"),
+                                         (ac_log(fhp="-0.7"), "negative"),
+                                         (ac_log() + "bw_mhz = 8.1\n", "repeated"),
+                                         (ac_log(codes=("0.75", "x", "0.78")), "garbled")])
+def test_passband_refuses_a_bad_log(monkeypatch, text, fault):
+    print("ac log with %s" % fault)
+    monkeypatch.setattr(model_bench, "harness_run", lambda deck, folder, view, work: text)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.passband("x", "model", "w")
+
+
+def test_passband_reads_every_code(monkeypatch):
+    monkeypatch.setattr(model_bench, "harness_run", lambda deck, folder, view, work: ac_log())
+    assert model_bench.passband("x", "model", "w") == (8.0, 0.77, [0.75, 0.76, 0.78])
