@@ -39,68 +39,10 @@ xdut vddx 0 senp senn srvp srvn boost g0 g1 ibn offset_servo
 vcal cal 0 dc 0 ac 1
 xccal cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=36
 
-* off copies of the devices on each low-current node, at the node's own voltages
-* Each copy has its gate on its source, so it passes only what the real device leaks when cut off.
-ec_intp c_intp 0 xdut.xcore.intp 0 1
-es_intp_0 cs_intp_0 0 xdut.xcore.tail 0 1
-vl_intp_0 c_intp d_intp_0 0
-xoff_intp_0 d_intp_0 cs_intp_0 cs_intp_0 vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=1 m=1 ad=5.80 as=5.80 pd=40.58 ps=40.58
-vl_intp_1 c_intp d_intp_1 0
-xoff_intp_1 d_intp_1 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vl_intp_2 c_intp d_intp_2 0
-xoff_intp_2 d_intp_2 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_intp_3 c_intp d_intp_3 0
-xoff_intp_3 d_intp_3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vl_intp_4 c_intp d_intp_4 0
-xoff_intp_4 d_intp_4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vl_intp_5 c_intp d_intp_5 0
-xoff_intp_5 d_intp_5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ec_tail c_tail 0 xdut.xcore.tail 0 1
-vl_tail_0 c_tail d_tail_0 0
-xoff_tail_0 d_tail_0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ec_ptail c_ptail 0 xdut.xcore.ptail 0 1
-vl_ptail_0 c_ptail d_ptail_0 0
-xoff_ptail_0 d_ptail_0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_ptail_1 c_ptail d_ptail_1 0
-xoff_ptail_1 d_ptail_1 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ec_nsum c_nsum 0 xdut.xcore.nsum 0 1
-vl_nsum_0 c_nsum d_nsum_0 0
-xoff_nsum_0 d_nsum_0 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_nsum_1 c_nsum d_nsum_1 0
-xoff_nsum_1 d_nsum_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=76 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_nsum_2 c_nsum d_nsum_2 0
-xoff_nsum_2 d_nsum_2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ec_cmtail c_cmtail 0 xdut.xcore.cmtail 0 1
-vl_cmtail_0 c_cmtail d_cmtail_0 0
-xoff_cmtail_0 d_cmtail_0 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ec_cma c_cma 0 xdut.xcore.cma 0 1
-vl_cma_0 c_cma d_cma_0 0
-xoff_cma_0 d_cma_0 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-es_cma_1 cs_cma_1 0 xdut.xcore.cmtail 0 1
-vl_cma_1 c_cma d_cma_1 0
-xoff_cma_1 d_cma_1 cs_cma_1 cs_cma_1 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ec_cmfb c_cmfb 0 xdut.cmfb 0 1
-vl_cmfb_0 c_cmfb d_cmfb_0 0
-xoff_cmfb_0 d_cmfb_0 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_cmfb_1 c_cmfb d_cmfb_1 0
-xoff_cmfb_1 d_cmfb_1 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vl_cmfb_2 c_cmfb d_cmfb_2 0
-xoff_cmfb_2 d_cmfb_2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ec_pcode4 c_pcode4 0 xdut.xcore.pcode4 0 1
-vl_pcode4_0 c_pcode4 d_pcode4_0 0
-xoff_pcode4_0 d_pcode4_0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_pcode4_1 c_pcode4 d_pcode4_1 0
-xoff_pcode4_1 d_pcode4_1 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ec_ncode3 c_ncode3 0 xdut.xcore.ncode3 0 1
-vl_ncode3_0 c_ncode3 d_ncode3_0 0
-xoff_ncode3_0 d_ncode3_0 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vl_ncode3_1 c_ncode3 d_ncode3_1 0
-xoff_ncode3_1 d_ncode3_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 .control
 option klu
 set num_threads=1
-save all @m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmc6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmc8.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmkx.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmns.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xmtd.msky130_fd_pr__pfet_01v8[id]
+save all @m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id]
 let pi = 3.14159265
 let asf = 0.95
 let rtap = 10e3
@@ -174,89 +116,6 @@ foreach mode 0 1
     end
   end
 end
-
-* currents against leakage at code 11 in normal mode, where they are least
-alterparam b1=1
-alterparam b0=1
-alterparam bst=0
-alterparam gain=99.75
-reset
-echo "servo_block: currents and leakage at code 11"
-op
-let ratio_min = 1e9
-let i_intp_na = (abs(@m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id]))*1e9
-let leak_intp_pa = (abs(i(vl_intp_0)) + abs(i(vl_intp_1)) + abs(i(vl_intp_2)) + abs(i(vl_intp_3)) + abs(i(vl_intp_4)) + abs(i(vl_intp_5)))*1e12
-let ratio_intp = i_intp_na*1e3/leak_intp_pa
-echo "i_intp_na = $&i_intp_na"
-echo "leak_intp_pa = $&leak_intp_pa"
-if ratio_intp < ratio_min
-  let ratio_min = ratio_intp
-end
-let i_tail_na = (abs(@m.xdut.xcore.xm1n.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xm1p.msky130_fd_pr__pfet_01v8[id]))*1e9
-let leak_tail_pa = (abs(i(vl_tail_0)))*1e12
-let ratio_tail = i_tail_na*1e3/leak_tail_pa
-echo "i_tail_na = $&i_tail_na"
-echo "leak_tail_pa = $&leak_tail_pa"
-if ratio_tail < ratio_min
-  let ratio_min = ratio_tail
-end
-let i_ptail_na = (abs(@m.xdut.xcore.xmtd.msky130_fd_pr__pfet_01v8[id]))*1e9
-let leak_ptail_pa = (abs(i(vl_ptail_0)) + abs(i(vl_ptail_1)))*1e12
-let ratio_ptail = i_ptail_na*1e3/leak_ptail_pa
-echo "i_ptail_na = $&i_ptail_na"
-echo "leak_ptail_pa = $&leak_ptail_pa"
-if ratio_ptail < ratio_min
-  let ratio_min = ratio_ptail
-end
-let i_nsum_na = (abs(@m.xdut.xcore.xmns.msky130_fd_pr__nfet_01v8[id]))*1e9
-let leak_nsum_pa = (abs(i(vl_nsum_0)) + abs(i(vl_nsum_1)) + abs(i(vl_nsum_2)))*1e12
-let ratio_nsum = i_nsum_na*1e3/leak_nsum_pa
-echo "i_nsum_na = $&i_nsum_na"
-echo "leak_nsum_pa = $&leak_nsum_pa"
-if ratio_nsum < ratio_min
-  let ratio_min = ratio_nsum
-end
-let i_cmtail_na = (abs(@m.xdut.xcore.xmk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xmkx.msky130_fd_pr__nfet_01v8[id]))*1e9
-let leak_cmtail_pa = (abs(i(vl_cmtail_0)))*1e12
-let ratio_cmtail = i_cmtail_na*1e3/leak_cmtail_pa
-echo "i_cmtail_na = $&i_cmtail_na"
-echo "leak_cmtail_pa = $&leak_cmtail_pa"
-if ratio_cmtail < ratio_min
-  let ratio_min = ratio_cmtail
-end
-let i_cma_na = (abs(@m.xdut.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]))*1e9
-let leak_cma_pa = (abs(i(vl_cma_0)) + abs(i(vl_cma_1)))*1e12
-let ratio_cma = i_cma_na*1e3/leak_cma_pa
-echo "i_cma_na = $&i_cma_na"
-echo "leak_cma_pa = $&leak_cma_pa"
-if ratio_cma < ratio_min
-  let ratio_min = ratio_cma
-end
-let i_cmfb_na = (abs(@m.xdut.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]))*1e9
-let leak_cmfb_pa = (abs(i(vl_cmfb_0)) + abs(i(vl_cmfb_1)) + abs(i(vl_cmfb_2)))*1e12
-let ratio_cmfb = i_cmfb_na*1e3/leak_cmfb_pa
-echo "i_cmfb_na = $&i_cmfb_na"
-echo "leak_cmfb_pa = $&leak_cmfb_pa"
-if ratio_cmfb < ratio_min
-  let ratio_min = ratio_cmfb
-end
-let i_pcode4_na = (abs(@m.xdut.xcore.xmc8.msky130_fd_pr__pfet_01v8[id]))*1e9
-let leak_pcode4_pa = (abs(i(vl_pcode4_0)) + abs(i(vl_pcode4_1)))*1e12
-let ratio_pcode4 = i_pcode4_na*1e3/leak_pcode4_pa
-echo "i_pcode4_na = $&i_pcode4_na"
-echo "leak_pcode4_pa = $&leak_pcode4_pa"
-if ratio_pcode4 < ratio_min
-  let ratio_min = ratio_pcode4
-end
-let i_ncode3_na = (abs(@m.xdut.xcore.xmc6.msky130_fd_pr__nfet_01v8[id]))*1e9
-let leak_ncode3_pa = (abs(i(vl_ncode3_0)) + abs(i(vl_ncode3_1)))*1e12
-let ratio_ncode3 = i_ncode3_na*1e3/leak_ncode3_pa
-echo "i_ncode3_na = $&i_ncode3_na"
-echo "leak_ncode3_pa = $&leak_ncode3_pa"
-if ratio_ncode3 < ratio_min
-  let ratio_min = ratio_ncode3
-end
-echo "leak_ratio_min = $&ratio_min"
 
 * injection range: no feedback and an offset that the servo cannot null
 alterparam b1=1

@@ -1,67 +1,76 @@
-* integrator common-mode loop margin of the offset servo
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/offset_servo.spice
-.param vdd=1.8
-.param b0=1 b1=1 bst=0 gain=99.75
+servo integrator common-mode loop margin in the whole chain
+.param gaincode=3
+.param trimcode=8
+.param boosted=0
+.include cells/input_network.spice
+.include cells/input_cell.spice
+.include cells/trim_cell.spice
+.include cells/readout.spice
+.include benches/pins.spice
 
-* supplies, bias and mode bits
+* top level with the servo's common-mode loop opened
+* The loop closes inside servo_core, where offset_servo ties cmfb to cmld, so a probe needs both
+* nets at the top. These two wrappers repeat offset_servo and readout (cells/readout.spice) line
+* for line, with cmfb and cmld as extra pins, and must be kept in step with them.
+.subckt offset_servo_cmloop vdd vss senp senn srvp srvn boost g0 g1 ibn cmfb cmld
+xcore vdd vss senp senn srvp srvn boost g0 g1 ibn cmfb cmld servo_core
+.ends offset_servo_cmloop
+
+.subckt readout_cmloop vdd vss inp inn outp outn clk ibias gain0 gain1 trim0 trim1 trim2 trim3 boost cmfb cmld
+xbias vdd vss ibias vcm ib1 ib2 ib3 ib4 ib5 ib6 bias
+xg0n gain0 vss vss vdd vdd g0b sky130_fd_sc_hd__inv_2
+xg0p g0b vss vss vdd vdd g0 sky130_fd_sc_hd__inv_2
+xg1n gain1 vss vss vdd vdd g1b sky130_fd_sc_hd__inv_2
+xg1p g1b vss vss vdd vdd g1 sky130_fd_sc_hd__inv_2
+xin vdd vss inp inn ap an ib1 ib2 input_cell
+xgain vdd vss ap an bp bn bp bn vcm g0 g0b srvp srvn ib3 gain_cell
+xtrim vdd vss bp bn cp cn cp cn vcmt g1 g1b trim0 trim1 trim2 trim3 ib4 trim_cell
+xout vdd vss cp cn outp outn sfp sfn vcmt clk ib6 output_stage
+xservo vdd vss sfp sfn srvn srvp boost g0 g1 ib5 cmfb cmld offset_servo_cmloop
+.ends readout_cmloop
+
+* supply, bias, detector common mode
 vdd vdd 0 {vdd}
-ib vdd ibn 10u
-vboost boost 0 {bst*vdd}
-vg0 g0 0 {b0*vdd}
-vg1 g1 0 {b1*vdd}
+iref vdd ibias 10u
+vcmi cmi 0 {vdd/2}
 
-* taps of gain_cell, held at vdd/2
-vtap tap 0 {vdd/2}
-rtp srvp tap 10k
-rtn srvn tap 10k
+* pin drivers, as in the chain harness
+xdg0 g0x 0 0 vdd vdd gain0 sky130_fd_sc_hd__inv_2
+xdg1 g1x 0 0 vdd vdd gain1 sky130_fd_sc_hd__inv_2
+xdt0 t0x 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_2
+xdt1 t1x 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_2
+xdt2 t2x 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_2
+xdt3 t3x 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_2
+xdbst bstx 0 0 vdd vdd boost sky130_fd_sc_hd__inv_2
+xdclk clkx 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* chain stand-in, closed for the operating point and open for AC
-efb fb 0 srvp srvn 1
-rfz fb fbz 1e9
-cfz fbz 0 1
-bsen sd 0 v=0.6*tanh(-{gain}*v(fbz)/0.6)
-vcm cm 0 0.45
-esp senp cm sd 0 0.5
-esn senn cm sd 0 -0.5
+xdut vdd 0 inp inn outp outn clk ibias gain0 gain1 trim0 trim1 trim2 trim3 boost cmfb cmld readout_cmloop
+
+* sampling switch held closed
+vclk clkx 0 0
+
+* detector at rest
+rsp cmi inp 2.5k
+rsn cmi inn 2.5k
 
 * probe between the loads' gate and the common-mode amplifier's diode
-xdut vdd 0 senp senn srvp srvn boost g0 g1 ibn cmfb cmld servo_core
 vprb cmfb cmld dc 0 ac 0
 iprb 0 cmld dc 0 ac 0
 
 .control
-option klu
-set num_threads=1
+set worst = 360
 
 * every gain code, boost off and on
+* A reset drops the solver option and the save list, so both follow every reset.
 * The common-mode amplifier changes its units with g1, so codes 10 and 01 are run as well.
-foreach code 11 10 01 00
+foreach code 3 2 1 0
   foreach mode 0 1
-    if $code = 11
-      alterparam b0=1
-      alterparam b1=1
-      alterparam gain=99.75
-    end
-    if $code = 10
-      alterparam b0=0
-      alterparam b1=1
-      alterparam gain=54.86
-    end
-    if $code = 01
-      alterparam b0=1
-      alterparam b1=0
-      alterparam gain=9.975
-    end
-    if $code = 00
-      alterparam b0=0
-      alterparam b1=0
-      alterparam gain=5.49
-    end
-    alterparam bst=$mode
+    alterparam gaincode = $code
+    alterparam boosted = $mode
     reset
-    echo "stab_servo: code $code boost $mode"
+    option klu
+    save cmfb cmld vprb#branch
+    echo "stab_servo: gain code $code boost $mode"
 
     * voltage injection, then current injection
     alter vprb ac = 1
@@ -83,9 +92,14 @@ foreach code 11 10 01 00
     meas ac phc find phase at=fc
     let pm = 180 + phc
     echo "pm_deg = $&pm"
-    echo "pm_{$code}_boost{$mode}_deg = $&pm"
-    echo "loop gain at 0.1 Hz $&t0, crossing at $&fc Hz"
+    echo "pm_code{$code}_boost{$mode}_deg = $&pm"
+    echo "stab_servo: loop gain at 0.1 Hz $&t0, crossing at $&fc Hz"
+    let before = $worst
+    if pm < before
+      set worst = "$&pm"
+    end
   end
 end
+echo "pm_worst_deg = $worst"
 .endc
 .end

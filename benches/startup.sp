@@ -4,7 +4,7 @@ chain start-up from discharged nodes at gain codes 00 and 11
 .include cells/trim_cell.spice
 .include cells/readout.spice
 .param b0=0 b1=0
-.param tboost=214.8u
+.param tboost=829.2u
 
 * supply ramp, 10 us, with the bench's bias current and detector from the same supply
 * ramp = 0 holds the supply for the operating point, ramp = 1 starts it from 0 V.
@@ -20,7 +20,7 @@ rsp sp inp 2.5k
 rsn sn inn 2.5k
 
 * pins through kit inverters, fed with complements: trim code 8, clock held in track
-* Boost is asserted from the start of the ramp to 4096 clock cycles after its end.
+* Boost is asserted from the start of the ramp to 16384 clock cycles (819.2 us) after its end.
 bg0 g0x 0 v=v(vdd)*(1-{b0})
 bg1 g1x 0 v=v(vdd)*(1-{b1})
 bbst bstx 0 v=v(vdd)*u(time-{tboost})
@@ -63,16 +63,16 @@ foreach code 00 11
   set out_op_v = "$&out_op"
   echo "startup: code $code operating point, gain cell $gain_op_v V, trim cell $trim_op_v V, integrator $int_op_v V, output $out_op_v V"
 
-  * ramp from discharged nodes, boost for 4096 cycles after the ramp
+  * ramp from discharged nodes, boost for 16384 cycles after the ramp
   alterparam ramp=1
-  alterparam tboost=214.8u
+  alterparam tboost=829.2u
   reset
   tran 20n 1m 0 1u uic
   let gain_cm = (v(xdut.bp) + v(xdut.bn))/2
   let trim_cm = (v(xdut.cp) + v(xdut.cn))/2
   let int_cm = (v(xdut.xservo.xcore.intp) + v(xdut.xservo.xcore.intn))/2
   let vout = v(outp) - v(outn)
-  meas tran int_boost find int_cm at=214.8u
+  meas tran int_boost find int_cm at=829.2u
   meas tran out_end avg vout from=990u to=1m
   let last = length(gain_cm) - 1
 
