@@ -8,6 +8,10 @@ servo integrator common-mode loop margin in the whole chain
 .include cells/readout.spice
 .include benches/pins.spice
 
+* servo_core from the servo's own file
+* No instance below reaches offset_servo, so the cell's file is read here for servo_core.
+.include cells/offset_servo.spice
+
 * top level with the servo's common-mode loop opened
 * The loop closes inside servo_core, where offset_servo ties cmfb to cmld, so a probe needs both
 * nets at the top. These two wrappers repeat offset_servo and readout (cells/readout.spice) line
@@ -70,7 +74,19 @@ foreach code 3 2 1 0
     reset
     option klu
     save cmfb cmld vprb#branch
-    echo "stab_servo: gain code $code boost $mode"
+    if $code = 3
+      set bits = 11
+    end
+    if $code = 2
+      set bits = 10
+    end
+    if $code = 1
+      set bits = 01
+    end
+    if $code = 0
+      set bits = 00
+    end
+    echo "stab_servo: gain code $bits boost $mode"
 
     * voltage injection, then current injection
     alter vprb ac = 1
@@ -92,7 +108,7 @@ foreach code 3 2 1 0
     meas ac phc find phase at=fc
     let pm = 180 + phc
     echo "pm_deg = $&pm"
-    echo "pm_code{$code}_boost{$mode}_deg = $&pm"
+    echo "pm_{$bits}_boost{$mode}_deg = $&pm"
     echo "stab_servo: loop gain at 0.1 Hz $&t0, crossing at $&fc Hz"
     let before = $worst
     if pm < before
