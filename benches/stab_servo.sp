@@ -67,25 +67,24 @@ set worst = 360
 * every gain code, boost off and on
 * A reset drops the solver option and the save list, so both follow every reset.
 * The common-mode amplifier changes its units with g1, so codes 10 and 01 are run as well.
-foreach code 3 2 1 0
+foreach bits 11 10 01 00
   foreach mode 0 1
-    alterparam gaincode = $code
+    if $bits = 11
+      alterparam gaincode = 3
+    end
+    if $bits = 10
+      alterparam gaincode = 2
+    end
+    if $bits = 01
+      alterparam gaincode = 1
+    end
+    if $bits = 00
+      alterparam gaincode = 0
+    end
     alterparam boosted = $mode
     reset
     option klu
     save cmfb cmld vprb#branch
-    if $code = 3
-      set bits = 11
-    end
-    if $code = 2
-      set bits = 10
-    end
-    if $code = 1
-      set bits = 01
-    end
-    if $code = 0
-      set bits = 00
-    end
     echo "stab_servo: gain code $bits boost $mode"
 
     * voltage injection, then current injection
