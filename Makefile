@@ -7,7 +7,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 CROSSED := ff_low_hot,ss_high_cold,sf_low_cold,sf_high_hot,sf_low_hot,fs_low_cold,fs_high_hot,fs_low_hot,ss_rlow_clow,ff_rhigh_chigh
 JOBS ?= 4
-CROSSED_BENCHES := chain stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_block stab_servo startup
+CROSSED_BENCHES := chain stab_input input_op startup_input stab_gain stab_cmfb gain_op out_op servo_range servo_leak stab_servo startup
 # out_op alone follows a corner's ibias, so only it runs at the reference-current crossings
 CROSSED_BIAS := ss_rlow_clow_ib9,ss_rlow_clow_ib11,tt_ib9,tt_ib11
 SIGNOFF ?= signoff

@@ -45,6 +45,8 @@ print flat_lo_khz flat_hi_khz flat_over_pct
 foreach code 0 1 2
   alterparam gaincode=$code
   reset
+  * reset drops the solver option
+  option klu
   ac dec 20 10 100meg
   let g = abs(v(outp)-v(outn))
   meas ac midc find g at=100k

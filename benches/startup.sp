@@ -49,8 +49,9 @@ foreach code 00 11
   end
 
   * operating point with boost released, the state that power-up must reach
+  * tboost lies before time 0, because u(0) is 0.5 and would leave the boost inverter at its threshold.
   alterparam ramp=0
-  alterparam tboost=0
+  alterparam tboost=-1u
   reset
   op
   let gain_op = (v(xdut.bp) + v(xdut.bn))/2
