@@ -359,3 +359,56 @@ weaker than its rows. Cases T6 to T8 concern gain_cell's layout and are taken up
      - tools/results.py adds what each row simulates and the flow's corners; the timing is read
        from rtl/readout_ctrl.sv; trim.png plots held-step chain records.
      - README and datasheet tables; tests/test_results.py.
+
+An independent reading of the changes above (the follower level, the model's view and its block
+benches, and the servo's benches on the whole chain), by a reader who had no part in them, found the
+cases below. It ran one simulation (servo_block at ss_cold); the other figures are from reading and
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss, 1.6 V, -20 C with low resistors and 9 uA the follower rests about 11 mV above the level
+       where the peak ratio would reach 0.95, and out_op leaves out trim_cell's common-mode error
+       (-20 to +4 mV at ss_cold) and the replica's mismatch (3 sigma of 20 to 31 mV).
+     - margin at risk
+     - Read headroom_output on the whole chain, with mismatch at the low-resistor crossings; or bring
+       the followers into trim_cell's common-mode loop, or enlarge xmrep and xmlev.
+     - Not yet: signoff/pending lists out_op's stand-in.
+   * - V2
+     - The model's servo took codes 00, 01 and 10 as code 11 scaled by the loop-gain ratio, so its
+       high-pass corner at code 00 was about 18% above the transistors'.
+     - margin at risk
+     - The servo's bench measures tail and gm1 at every code and mode; the model takes them.
+     - ``model_highpass_codes`` at three corners.
+   * - V3
+     - The servo's block bench loads gm2 with 10 kOhm to an ideal vdd/2, gain_block drives the taps
+       from an ideal current, and the follower's output resistance stays at 150 Ohm.
+     - noted
+     - None yet; the comparison rows read 2.5 to 5.1% on bandwidth and high-pass corner.
+     - ``model_bandwidth``, ``model_highpass``.
+   * - V4
+     - servo_leakage read a figure that servo_block no longer printed once its leakage moved to the
+       whole chain.
+     - blocks
+     - The row reads servo_leak.leak_ratio_min; make crossed runs servo_leak.
+     - ``servo_leakage``.
+   * - V5
+     - startup took its reference operating point with u(0) = 0.5 on the boost driver's input, at the
+       kit inverter's threshold.
+     - margin at risk
+     - The reference operating point puts the boost step before time 0.
+     - ``startup_servo``.
+   * - V6
+     - startup_servo's text still named a 4096-cycle boost, and startup_offset is read less than one
+       high-pass time constant after boost ends.
+     - noted
+     - The text names 16384 cycles; the reading time is left as it is.
+     - this table.

@@ -136,6 +136,10 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **The plateau row read the servo's high-pass droop.** With f_hp at 1.2 to 1.7 kHz each held sample falls by about 0.05% of the step, and the last five samples of a half period spread by 0.1007 to 0.1352% (row plateau, clean-clone CI run of 35331c4). gm1 runs near ten times the off-state leakage at 85 C and cannot fall, and a smaller gm2 would need more integrator swing for the same reach, so C_int was doubled to 60 pF a side (36 units) and R_z halved. f_hp is now 0.54 to 0.87 kHz over codes and corners (ac at tt, ss_cold and ff_hot) and the spread 0.048 to 0.063% (chain at the same corners). With the larger C_int alone the integrator's common mode was 59 mV from its operating point at the end of boost at ss_cold (startup, against 50 mV), so the slew aid's output mirror went from 2:1 to 1:1 in two units a side (17.6 mV there). A single unit of twice the width gave 35 mV, because the wider device sits in another model bin than its diode, so the units stay the diode's size.
 
+**The servo's rows were decided on a stand-in chain.** servo_signal, pm_servo and servo_leakage were read with B and E sources standing in for gain_cell, trim_cell and the output stage, and with an ideal chopped square added after a limiter. Each now runs on the whole chain with the 20 MHz clock. servo_signal holds the integrator plates at their zero-input voltages with .ic, scales the input offset to put 10 mV at the follower outputs, and compares gm1's mean current over two whole chop periods with and without the full-scale chopped step: 0.991, 0.993 and 0.988 at tt, ss_cold and ff_hot. Most of the 0.9% comes from the chain's square not averaging to exactly zero at the follower. stab_servo puts Tian's probe between the common-mode amplifier and the loads' gate of the real servo in the whole chain, through a bench-only top level that brings cmfb and cmld out (90.6 deg worst at every code and mode), and servo_leak reads the servo's node voltages in the whole chain's operating point (least ratio 20.1 at ff_hot). servo_block keeps its design figures on the stand-in and decides no row (signoff sim of each bench at the three corners on the servo's branch, 794b38a to afbc4fb).
+
+**Copies made with m shared one mismatch draw.** ngspice gives all copies of an m= instance one draw, so the servo's ratio mirrors, tails and common-mode amplifier units were matched too well under mismatch. Each is now separate instances (38 groups of 1 to 29 units). yield_offset reads 2.89 mV and yield_offset_boost 3.01 mV worst over the 30 seeds at ss_cold (mismatch_op), and the pre-trim gain 990.1 to 996.6 (mismatch_ac).
+
 ## Gain cell layout
 
 **Guard rings of unequal devices overlapped.** Abutting the 16 um tap switch against the 4 um servo switch gave Magic's "This layer can't abut or partially overlap between subcells" (4 errors, the first build with the switch rows). The kit generators put each device's ring on its fixed box, so only devices of equal height can share a ring edge. Devices of unequal height now sit 1 um apart with a strip of local interconnect bridging the rings, and each PMOS row lies in one drawn n-well.
@@ -255,6 +259,10 @@ The follower's rest level was then made to track its sink (the output stage's en
 **The view's pedestal followed the clock's edge rate.** With the pedestal source scaled by clk itself, part of the coupling landed while the smooth switch was still closing, so the held gain read 1005.6 with the harness's kit-inverter clock and 1002.9 with the model deck's 2 ns edges, against 1001.1 from the blocks' product and the measured slope (model chain records at tt). The source now steps as clk crosses vdd/4, where the switch is already open, and the model reads 1001.1. model_gain then reads 0.11% at tt, 0.31% at ss_cold and 0.07% at ff_hot, and the 40 and 20 dB gains agree within 0.1% (model bench at the three corners on commit 527dce0).
 
 **Long records held in track lost the pedestal.** The noisy trim trials hold the sampler closed, so they read the follower without the pedestal's +0.44%, and the plus search kept a code that read 999.77 with noise and 1004.29 on the clocked record without noise (model_record at tt). Records held in track now scale their samples by the pedestal's slope, and the unit test holds such a trial with a +0.5% pedestal to the clocked record within 3e-4.
+
+**A ddt scaled by a varying term stopped the solver.** The first second-order cells wrote ddt(V(x)) divided by the cell's natural frequency, which follows the gain code, and the averager's ddt by a time constant that follows boost. OpenVAF turns each such product into an implicit equation, and the 10 ms record with gm1's loads 5% apart stopped at the first full-scale chop edge with a time step of 1e-21 s (model_record at tt). Every ddt now has a constant coefficient, and the varying rates multiply the other terms.
+
+**The model's servo at codes 00, 01 and 10 was code 11 scaled by the design rule.** The model scaled gm1 and its tail at the other codes by the ratio of the servo's loop gains, 18.2 at code 00, where the transistors give 16.2 for gm1 and 22.8 for the tail (servo_block at ss_cold, an independent reading), so the model's high-pass corner at code 00 was about 18% above the transistors'. The servo's bench now measures the tail and gm1 at every code in both modes, and row model_highpass_codes holds the corner at codes 00, 01 and 10 within 10% (5.0% at ss_cold, model bench).
 
 ## Column controller
 
