@@ -26,7 +26,7 @@ foreach load 0 1p 2p 4p 8p
   reset
   tran 2n 1.15u
   let vout = v(outp)-v(outn)
-  wrdata load_$load.txt vout
+  wrdata load_{$load}.txt vout
 end
 .endc
 .end
