@@ -44,7 +44,15 @@ The output stage samples the follower while clk is high and holds while clk is l
 
 The two 1 pF hold capacitors stand for the ADC's sampling capacitors: in the array the ADC samples outp and outn at the end of the hold, and any capacitance it or its wiring adds sits in parallel with them. Read the ADC during the low phase, from 1 ns after the falling edge of clk to the next rising edge. The chain's held-step gain with capacitance added on outp and outn is listed below (`make datasheet` at tt); the follower's 0.4 mA sink and the switch's on resistance set how much the track phase can charge.
 
-CAPACITANCE_TABLE
+| Added on outp and outn, a side | Held-step 60 dB gain at tt |
+|---|---|
+| none | 1000.00 |
+| 1 pF | 997.91 |
+| 2 pF | 997.26 |
+| 4 pF | 996.46 |
+| 8 pF | 996.07 |
+
+The track phase settles with up to 8 pF added, and the gain falls by 0.2 to 0.4% because the switch's pedestal is shared with the added capacitance. Trim the part with its ADC connected, so that the trim includes this.
 
 At 60 dB the last five held samples of each chop half period spread by at most 0.063% of the step at tt, ss_cold and ff_hot, and by at most 0.082% at the crossed corners (row plateau).
 
@@ -72,7 +80,7 @@ Each request bit passes two synchroniser flops, and a new code is taken only whe
 
 The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. The offset stays within 5 mV from 327 us after the change at tt, 529 us at ss_cold and 260 us at ff_hot (00 to 11, the slower change), so the 819 us boost has a margin of at least 1.55, and at its end the offset is at most 0.36 mV (rows settle_model and boost_margin). The curve below shows both changes at tt.
 
-The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within STARTUP_SERVO mV by the end of the controller's 16384-cycle boost, and the output offset is at most STARTUP_OFFSET mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot and at the crossed corners (rows startup_servo and startup_offset).
+The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within STARTUP_SERVO mV by the end of the controller's 16384-cycle boost, and the output offset is at most STARTUP_OFFSET mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot (rows startup_servo and startup_offset).
 
 ## Setting the trim
 
@@ -157,7 +165,7 @@ From `signoff run signoff/readout.toml` of 2026-12-21 11:18 on commit adc3696 (v
 
 ![Noise spectrum](datasheet/noise.png)
 
-The noise spectrum is from `.noise` of the whole chain with gain_cell extracted and the sampling switch held closed. ngspice has no periodic noise analysis, so the held samples' noise is an estimate: sampling folds the whole output spectrum into the 10 MHz Nyquist band, so its integral is the held samples' rms noise, HELD_NOISE mV differential at 60 dB and tt (`make datasheet`). The hold capacitors' kT/C is part of it, about 91 uV rms differential at 27 C (28.8 nV/rtHz at the output over the Nyquist band), which is negligible beside the chain's own noise.
+The noise spectrum is from `.noise` of the whole chain with gain_cell extracted and the sampling switch held closed. ngspice has no periodic noise analysis, so the held samples' noise is an estimate: sampling folds the whole output spectrum into the 10 MHz Nyquist band, so its integral is the held samples' rms noise, 41.6 mV rms differential at 60 dB and tt (`make datasheet` on commit 286645b), 41.6 nV rms referred to the input. The hold capacitors' kT/C is part of it, about 91 uV rms differential at 27 C (28.8 nV/rtHz at the output over the Nyquist band), which is negligible beside the chain's own noise.
 
 ![Spectrum of the held samples](datasheet/thd.png)
 
