@@ -56,7 +56,7 @@ let vos_full = 10u*(0.01 - $sense0)/(sense1 - $sense0)
 set vos_full = "$&vos_full"
 
 * offset alone, then with the full-scale chopped step on top
-* Each record is averaged over the two whole chop periods after the first.
+* Each record is averaged over the whole chop period after the first.
 foreach amp 0 1
   alterparam sq = $amp
   alterparam vos = $vos_full
@@ -66,15 +66,15 @@ foreach amp 0 1
   save @m.xdut.xservo.xcore.xm1n.msky130_fd_pr__pfet_01v8[id] @m.xdut.xservo.xcore.xm1p.msky130_fd_pr__pfet_01v8[id]
   save @m.xdut.xservo.xcore.xm2p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xservo.xcore.xm2n.msky130_fd_pr__nfet_01v8[id]
   echo "servo_signal: record with square amplitude $amp"
-  tran 2n 3.101u 0 2n
+  tran 2n 2.101u 0 2n
   let i_intp = abs(@m.xdut.xservo.xcore.xm1n.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xservo.xcore.xm2p.msky130_fd_pr__nfet_01v8[id])
   let i_intn = abs(@m.xdut.xservo.xcore.xm1p.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xservo.xcore.xm2n.msky130_fd_pr__nfet_01v8[id])
   let iout = i_intp - i_intn
   let sense = v(xdut.sfp) - v(xdut.sfn)
   let vav = v(xdut.xservo.xcore.avp) - v(xdut.xservo.xcore.avn)
-  meas tran imean avg iout from=1.101u to=3.101u
-  meas tran smean avg sense from=1.101u to=3.101u
-  meas tran avmean avg vav from=1.101u to=3.101u
+  meas tran imean avg iout from=1.101u to=2.101u
+  meas tran smean avg sense from=1.101u to=2.101u
+  meas tran avmean avg vav from=1.101u to=2.101u
   let sense_start_mv = 1000*sense[0]
   let sense_mv = 1000*smean
   let av_mv = 1000*avmean

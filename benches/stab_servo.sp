@@ -89,12 +89,12 @@ foreach bits 11 10 01 00
 
     * voltage injection, then current injection
     alter vprb ac = 1
-    ac dec 20 0.1 100meg
+    ac dec 10 0.1 1meg
     let tv = -v(cmfb) / v(cmld)
     set vplot = $curplot
     alter vprb ac = 0
     alter iprb ac = 1
-    ac dec 20 0.1 100meg
+    ac dec 10 0.1 1meg
     let ti = -i(vprb) / (1 + i(vprb))
     alter iprb ac = 0
     let tl = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)

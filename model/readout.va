@@ -160,3 +160,29 @@ module readout_model(vdd, vss, inp, inn, sfp, sfn, gain0, gain1, trim0, trim1, t
         I(sfn, vss) <+ (V(sfn, vss) - (vout_cm - asf * V(c) / 2)) / rout;
     end
 endmodule
+
+// sampling switch and its hold pedestal, one side
+module readout_sampler(clk, vss, sf, out);
+    inout clk, vss, sf, out;
+    electrical clk, vss, sf, out;
+
+    parameter real ron = 150 from (0:inf);
+    parameter real vth = 0.9 from (0:inf);
+    // pedestal a + b V of the held level, as vdd/2 (pedestal_a + pedestal_b V) through cinj
+    parameter real pedestal_a = 0.0;
+    parameter real pedestal_b = 0.0;
+    parameter real cinj = 1e-15 from (0:inf);
+    parameter real goff = 1e-12 from [0:inf);
+
+    real closed, coupled;
+
+    analog begin
+        // conductance stepping over 10 mV about vth, closed while clk is high
+        closed = 0.5 * (1 + tanh((V(clk, vss) - vth) / 0.01));
+        I(sf, out) <+ V(sf, out) * (closed / ron + goff);
+
+        // the pedestal's source steps as clk crosses vth / 2, where the switch is already open
+        coupled = 0.5 * (1 + tanh((V(clk, vss) - vth / 2) / 0.02)) * vth * (pedestal_a + pedestal_b * V(sf, vss));
+        I(out, vss) <+ ddt(cinj * (V(out, vss) - coupled));
+    end
+endmodule

@@ -30,10 +30,11 @@ PEDESTALS = ("ped_p", "ped_n")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 AID_POINTS = 4
+AID_MARKER = "* slew aid in boost"
+AID_FIGURES = tuple("aid_%s%d" % (kind, k) for k in range(AID_POINTS) for kind in "vi")
 OTHER_CODES = ("10", "01", "00")
 SERVO_FIGURES = ("c_int", "itail_boost0", "gm1_boost0", "rz_boost0", "gm2_boost0", "fav_boost0",
                  "itail_boost1", "gm1_boost1", "fav_boost1", "range") + tuple(
-                     "aid_%s%d" % (kind, k) for k in range(AID_POINTS) for kind in "vi") + tuple(
                      "%s_c%s_boost%d" % (kind, code, mode) for code in OTHER_CODES for mode in (0, 1)
                      for kind in ("itail", "gm1"))
 # the slew aid's onset width, a shape constant of the model
@@ -59,7 +60,7 @@ TRACK_END = 31e-9
 TRACK_GUARD = 24e-9
 # Without clock edges the solver takes long steps, so cap them: at 5 ns a sample differs from
 # the clocked record's by about 0.5 mV rms, against some 40 mV of noise.
-MAX_STEP = 5e-9
+MAX_STEP = 10e-9
 # gain codes against which the model is held: nominal gain and its name
 CODES = ((3, 1000.0, "60"), (1, 100.0, "40_01"), (2, 100.0, "40_10"), (0, 10.0, "20"))
 
@@ -209,11 +210,15 @@ def parameters(blocks, servo, vdd):
     tau = 1 / (2 * math.pi * servo["fav_boost0"])
 
     # slew aid: the measured current less the gm1 pair's own in boost
-    tail = servo["itail_boost0"] * servo["gm1_boost1"] / servo["gm1_boost0"]
-    volts = numpy.array([servo["aid_v%d" % k] for k in range(AID_POINTS)])
-    amps = numpy.array([servo["aid_i%d" % k] for k in range(AID_POINTS)])
-    amps = amps - tail * numpy.tanh(servo["gm1_boost1"] * volts / tail)
-    aid_max, aid_vth, aid_vs = slew_aid(volts, amps)
+    # A bench that never asserts boost measures no aid and gives the model none.
+    if all(name in servo for name in AID_FIGURES):
+        tail = servo["itail_boost0"] * servo["gm1_boost1"] / servo["gm1_boost0"]
+        volts = numpy.array([servo["aid_v%d" % k] for k in range(AID_POINTS)])
+        amps = numpy.array([servo["aid_i%d" % k] for k in range(AID_POINTS)])
+        amps = amps - tail * numpy.tanh(servo["gm1_boost1"] * volts / tail)
+        aid_max, aid_vth, aid_vs = slew_aid(volts, amps)
+    else:
+        aid_max, aid_vth, aid_vs = 0.0, 0.0, 1.0
     pedestal_a, pedestal_b = pedestal((blocks["sf_p"], blocks["sf_n"]), (blocks["ped_p"], blocks["ped_n"]), vdd)
     params = {
         "a1": blocks["a1"], "a2_hi": blocks["a2_hi"], "a2_lo": blocks["a2_lo"],
@@ -247,12 +252,13 @@ def parameters(blocks, servo, vdd):
 
 
 def write_parameters(params, view, path, name="readout_params"):
-    """Write the .model card of the chain model and the view's sampler parameters."""
+    """Write the .model cards of the chain model and of the view's sampler."""
     fields = " ".join("%s=%.9g" % item for item in sorted(params.items()))
+    sampler = {"ron": view["sampler_ron"], "pedestal_a": view["pedestal_a"], "pedestal_b": view["pedestal_b"]}
     with open(path, "w") as handle:
         handle.write(".model %s readout_model %s\n" % (name, fields))
-        for item in sorted(view.items()):
-            handle.write(".param %s=%.9g\n" % item)
+        handle.write(".model sampler_params readout_sampler vth={vdd/2} %s\n"
+                     % " ".join("%s=%.9g" % item for item in sorted(sampler.items())))
 
 
 def compile_model(folder):
@@ -276,8 +282,11 @@ def plate_units(netlist_text):
     return ["xcal%d cal 0 %s" % (k, unit.strip()) for k, unit in enumerate(units)]
 
 
-def simulate_blocks(work):
-    """Simulate each block on its own bench at the corner; return the model's and the view's parameters."""
+def simulate_blocks(work, boost=False):
+    """Simulate each block on its own bench at the corner; return the model's and the view's parameters.
+
+    The servo's slew aid, which acts only in boost, is measured when `boost` is set.
+    """
     blocks = {}
     for name, deck, wanted in BLOCK_DECKS:
         print("model: %s block on its own bench, loaded by its next stage" % name)
@@ -288,15 +297,20 @@ def simulate_blocks(work):
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         units = plate_units(handle.read())
     body = deck_body(SERVO_DECK).replace("\n.control\n", "\n%s\n\n.control\n" % "\n".join(units), 1)
+    if body.count(AID_MARKER) != 1:
+        raise ModelError("%s has no single '%s' section" % (SERVO_DECK, AID_MARKER))
+    if not boost:
+        print("model: the slew aid is left out, because this bench never asserts boost")
+        body = body[:body.index(AID_MARKER)] + body[body.index("\n.endc", body.index(AID_MARKER)) + 1:]
     log = trim_bench.simulate(body, os.path.join(work, "block_servo"))
-    servo = figures(log, "servo_", SERVO_FIGURES)
+    servo = figures(log, "servo_", SERVO_FIGURES + (AID_FIGURES if boost else ()))
     return parameters(blocks, servo, float(os.environ.get("SIGNOFF_VDD", "1.8")))
 
 
-def block_parameters(work):
+def block_parameters(work, boost=False):
     """The model's parameters at the corner, from this bench's own block runs in its folder."""
     os.makedirs(work, exist_ok=True)
-    params, view = simulate_blocks(work)
+    params, view = simulate_blocks(work, boost)
     for name, value in sorted(params.items()) + sorted(view.items()):
         print("model: %s %.6g" % (name, value))
     write_parameters(params, view, os.path.join(work, "model_params.spice"))

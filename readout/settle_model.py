@@ -172,7 +172,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     cycles = boost_cycles()
     print("settle_model: model parameters from the blocks at corner %s" % corner)
-    params, view = model_bench.block_parameters(work)
+    params, view = model_bench.block_parameters(work, boost=True)
     osdi = model_bench.compile_model(work)
 
     print("settle_model: gain 00 to 11 and back with 4 mV of input offset, readout_ctrl's boost of %d cycles"

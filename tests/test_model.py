@@ -32,7 +32,7 @@ def case_figures():
     blocks = model_bench.figures((CASES / "model_blocks.log").read_text(), "block_",
                                  BLOCK_FIGURES, model_bench.PEDESTALS)
     servo = model_bench.figures((CASES / "model_servo.log").read_text(), "servo_",
-                                model_bench.SERVO_FIGURES)
+                                model_bench.SERVO_FIGURES + model_bench.AID_FIGURES)
     return blocks, servo
 
 
@@ -154,7 +154,8 @@ def test_error_pct_known_and_refused():
 def test_every_model_parameter_is_measured():
     blocks, servo = case_figures()
     params, _ = model_bench.parameters(blocks, servo, 1.8)
-    declared = set(re.findall(r"parameter real (\w+)", (ROOT / model_bench.MODEL_SOURCE).read_text()))
+    source = (ROOT / model_bench.MODEL_SOURCE).read_text()
+    declared = set(re.findall(r"parameter real (\w+)", source[:source.index("module readout_sampler")]))
     # planted, noise-analysis and shape constants that no block bench gives
     constants = {"vos", "en", "ioff1", "gleak", "vlogic", "rout"}
     assert declared - constants == set(params)
@@ -220,6 +221,14 @@ def test_slew_aid_fit_known_law(scale, threshold, width):
     assert fitted[0] == pytest.approx(scale, rel=0.02)
     assert fitted[1] == pytest.approx(threshold, abs=0.002)
     assert fitted[2] == pytest.approx(width, abs=0.003)
+
+
+def test_no_aid_without_boost():
+    blocks, servo = case_figures()
+    for name in model_bench.AID_FIGURES:
+        del servo[name]
+    params, _ = model_bench.parameters(blocks, servo, 1.8)
+    assert params["aid_max"] == 0.0
 
 
 def test_slew_aid_refuses_bad_points():
@@ -490,7 +499,7 @@ def test_settled_offset_refuses_a_short_or_garbled_record():
 def test_block_parameters_simulate_every_time(tmp_path, monkeypatch):
     calls = []
 
-    def simulate(work):
+    def simulate(work, boost):
         calls.append(work)
         return dict(IDEAL), dict(VIEW)
 
@@ -501,7 +510,7 @@ def test_block_parameters_simulate_every_time(tmp_path, monkeypatch):
     assert calls == [str(tmp_path / "one"), str(tmp_path / "two")]
     card = (tmp_path / "two" / "model_params.spice").read_text()
     assert card.startswith(".model readout_params readout_model ")
-    assert ".param sampler_ron=150" in card
+    assert ".model sampler_params readout_sampler vth={vdd/2} " in card and " ron=150\n" in card
 
 
 def ac_log(bw="8.0", fhp="0.77", codes=("0.75", "0.76", "0.78")):
@@ -525,3 +534,24 @@ def test_passband_refuses_a_bad_log(monkeypatch, text, fault):
 def test_passband_reads_every_code(monkeypatch):
     monkeypatch.setattr(model_bench, "harness_run", lambda deck, folder, view, work: ac_log())
     assert model_bench.passband("x", "model", "w") == (8.0, 0.77, [0.75, 0.76, 0.78])
+
+
+@pytest.mark.parametrize("boost", [False, True])
+def test_servo_deck_measures_the_aid_only_in_boost(tmp_path, monkeypatch, boost):
+    monkeypatch.chdir(ROOT)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("xcip1 izp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    bodies = []
+    logs = (CASES / "model_blocks.log").read_text() + (CASES / "model_servo.log").read_text()
+
+    def simulate(body, folder, *rest, **options):
+        bodies.append(body)
+        return logs
+    monkeypatch.setattr(trim_bench, "simulate", simulate)
+    params, _ = model_bench.simulate_blocks(str(tmp_path), boost)
+    servo_body = bodies[-1]
+    assert "xcal0 cal 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29" in servo_body
+    assert ("tran 0.2u 70u" in servo_body) == boost
+    assert servo_body.rstrip().endswith(".end")
+    assert (params["aid_max"] > 0) == boost

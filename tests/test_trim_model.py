@@ -127,7 +127,7 @@ def test_record_body_holds_the_sampler_closed(monkeypatch):
     body = model_bench.record_body(3.10015e-3, "build/readout.osdi", trimcode=13)
     assert ".param trimcode=13\n" in body and ".param vdd=1.6\n" in body
     assert "\nvclk clk 0 {vdd}\n" in body and "pulse(0 {vdd}" not in body
-    assert "\ntran 50n 0.00310015 3.1e-08 5e-09\n" in body
+    assert "\ntran 50n 0.00310015 3.1e-08 1e-08\n" in body
     assert "\npre_osdi %s\n" % os.path.join(str(ROOT), "build/readout.osdi") in body
 
 
