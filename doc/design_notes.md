@@ -248,11 +248,11 @@ The follower's rest level was then made to track its sink (the output stage's en
 
 **The per-period gain of a noisy record spreads more than S1 estimated.** S1 put a chop period's gain error near 5% with 30 mV on a sample, which needs about 1100 periods for 0.15%. On the model at tt with 16.35 nV/rtHz a period reads 7.9 to 8.5%, because held samples 50 ns apart are correlated (0.46 one sample apart, 0.21 two apart) through the chain's 7 to 14 MHz poles. The noisy trim's trials run 3000 periods, for a standard error of about 0.14% (trim_noise at tt).
 
-**Long clocked model records were too slow for CI.** The sampler's clock edges took three quarters of model/record.sp's time, 18 s a ms. Long records hold the sampler closed and print the follower where the switch would open, with steps of at most 5 ns, 4.2 s a ms. A sample then differs from the clocked record's by about 0.5 mV rms, against some 40 mV of noise, and with 50 ns steps the difference was 1.6 mV rms with 17 mV outliers (the two decks on the same seeded noise at tt; trim_noise's unit test holds the gain of a 0.3 ms record to the clocked one within 3e-4). model_flicker reads 1.4667 unclocked against 1.4666 clocked (model_record at tt).
+**Long clocked model records were too slow for CI.** The sampler's clock edges took three quarters of model/record.sp's time, 18 s a ms. Long records hold the sampler closed and print the follower where the switch would open, with steps of at most 5 ns, 4.2 s a ms (since the cells became second order, steps of at most 10 ns and about 14 s a ms, with a noisy 0.9 ms trial within 3e-4 of the clocked record in the unit test). A sample then differs from the clocked record's by about 0.5 mV rms, against some 40 mV of noise, and with 50 ns steps the difference was 1.6 mV rms with 17 mV outliers (the two decks on the same seeded noise at tt; trim_noise's unit test holds the gain of a 0.3 ms record to the clocked one within 3e-4). model_flicker reads 1.4667 unclocked against 1.4666 clocked (model_record at tt).
 
 **The model's parameters came from the whole chain and from the design.** Each cell's gain and pole were read at its ports inside one AC of the whole transistor chain, so their product was the chain's own 100 kHz gain, and the servo's tap transresistance (100 and 55 kOhm), R_z (the averager's time constant over C_int) and C_int (a copied array of units) were nominal. Every model bench also read these from a disk cache that an earlier bench of the run had written. Each model bench now simulates each block on its own bench at the corner, in its own folder: input_cell into gain_cell at 20 dB, gain_cell at both settings into trim_cell and the output stage, trim_cell at both settings and both ends of the trim into the output stage, the follower and sampler into 1 pF, and the servo. The tap transresistance is an AC current into the taps (99.83 and 54.94 kOhm at tt), C_int the servo's own plate units as the corner's netlist holds them, and R_z and gm1 the real and imaginary parts of the integrator's response at 500 Hz (334.4 kOhm at tt). The five block decks and the servo take about 45 s of CPU at a corner.
 
-**ngspice's switch element is open in AC.** The first AC of the chain bench on the model view read 8.85 at 60 dB against 996 on the transistors, while its transient gain was right. The view's sampler was an sw element, which AC analysis takes as open whatever its control, so only the pedestal source's coupling reached the hold capacitors. The switch is now a conductance that steps smoothly over 10 mV about vdd/2.
+**ngspice's switch element is open in AC.** The first AC of the chain bench on the model view read 8.85 at 60 dB against 996 on the transistors, while its transient gain was right. The view's sampler was an sw element, which AC analysis takes as open whatever its control, so only the pedestal source's coupling reached the hold capacitors. The switch is now a conductance that steps smoothly over 10 mV about vdd/2, in a second Verilog-A module (readout_sampler) with the pedestal's source, which costs a quarter less than the same law in B sources (a 1 ms record held in track, 14 s against 18.5 s).
 
 **Single-pole cells gave the model two thirds of the bandwidth.** With each cell a single pole at its -3 dB frequency, the model's chain had 5.16 MHz against 8.03 MHz on the transistors at tt (model bench), because the cells peak slightly before they fall, which a single pole cannot follow. Each cell is now a second-order low pass whose natural frequency and quality factor are fitted at the frequencies where its block bench falls to 0.9 and to 0.707 of its midband gain (q from 0.40 to 0.85 at tt). The bandwidths then agree within 2.7% at ss_cold and 2.5% at ff_hot (6.41 against 6.59 MHz at ss_cold, model bench on commit 527dce0).
 
