@@ -5,7 +5,8 @@ import pytest
 from tools import results
 
 ROWS = {"60 dB gain": ("chain", "chain"), "setup slack at the slow corner": ("flow_setup_slow", "flow"),
-        "hold slack at the fast corner": ("flow_hold_fast", "flow"), "model error": ("model_gain", "model")}
+        "hold slack at the fast corner": ("flow_hold_fast", "flow"), "model error": ("model_gain", "model"),
+        "routing violations": ("flow_violations", "flow")}
 HEAD = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
         "|---|---|---|---|---|---|---|---|\n")
 
@@ -23,6 +24,7 @@ def test_each_row_names_its_view_and_the_flow_its_corner():
     assert "| ss_100C_1v60 |" in out[3] and "| tt |" not in out[3]
     assert "| ff_n40C_1v95 |" in out[4]
     assert out[5].endswith("| %s |" % results.VIEWS["model"])
+    assert "| ss_100C_1v60 and ff_n40C_1v95 |" in out[6]
 
 
 def test_missed_rows_keep_their_status():

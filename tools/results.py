@@ -69,9 +69,7 @@ def relabel(table, rows, views=VIEWS):
             raise ResultsError("bench %s of row %s has no view" % (bench, name))
         if bench == "flow":
             corner = re.search(r"_(slow|fast)$", name)
-            if not corner:
-                raise ResultsError("flow row %s names no corner" % name)
-            cells[4] = FLOW_CORNERS[corner.group(1)]
+            cells[4] = FLOW_CORNERS[corner.group(1)] if corner else " and ".join(FLOW_CORNERS.values())
         cells[7] = re.sub(r" on the schematic", "", cells[7])
         out.append("| " + " | ".join(cells + [views[bench]]) + " |")
     return "\n".join(out)

@@ -232,7 +232,7 @@ The follower's rest level was then made to track its sink (the output stage's en
 
 **The model reads 0.4% below the transistor chain.** The model gave 995.88 against 1000.07 at tt and 994.24 against 998.29 at ss_cold (model bench). The transistor chain's own AC midband at 100 kHz was 996.19, so the gap lay between the AC gain and the held samples of the transistor chain. The cause is the sampling switch's pedestal, which the model's ideal switch lacked: the held sample carries -5.33 mV at a follower level of 0.636 V and -7.07 mV at 0.245 V (output_block at tt), a slope of +0.44%, so holding raises the differential gain by that much. The view now carries the pedestal (next entries).
 
-**The stretch row model_flicker reads 1.47.** The 10 ms record at tt gives 26.48 mV with white noise alone and 38.84 mV with 1/f noise of 1 MHz corner (model_record). Subtracting adjacent 500 ns phases passes the band near 1 MHz and its odd harmonics, where a 1 MHz corner puts as much 1/f noise as white noise, so only the flicker well below the chop rate cancels. The figure is set by the demodulator's averaging window (five samples of each phase, and one phase less the next), not by the chain.
+**The stretch row model_flicker reads 1.46.** The 10 ms record at tt gives 26.50 mV with white noise alone and 38.58 mV with 1/f noise of 1 MHz corner (model_record in the CI run of bb8ff2d; 1.47 with the earlier first-order model). Subtracting adjacent 500 ns phases passes the band near 1 MHz and its odd harmonics, where a 1 MHz corner puts as much 1/f noise as white noise, so only the flicker well below the chop rate cancels. The figure is set by the demodulator's averaging window (five samples of each phase, and one phase less the next), not by the chain.
 
 **The model had no slew aid, and then kept its current off R_z.** Without the aid the model's servo slewed at the gm1 tail alone, 1.1 mV/us at the output, and 3 V of output offset after a gain change took milliseconds (a model record under readout_ctrl at tt). The servo deck now measures the integrator's slope in boost with no feedback at four averaged inputs (0.08 to 0.3 V), and model_bench fits the aid's law to it: about 97 nA in the model's differential current beyond a 71 mV threshold at tt. The aid drives intp and intn, which sit above R_z, so its current also drops across R_z. With that drop left out the model gave about 8 mV at the end of a 4096-cycle boost after the gain change 00 to 11 at tt, and with it 23.7 mV, because the drop reverses when the aid turns off near its threshold (model records of settle.sp at tt, parameters from the blocks of the CI run on 4c3b77f).
 
@@ -248,9 +248,9 @@ The follower's rest level was then made to track its sink (the output stage's en
 
 **The per-period gain of a noisy record spreads more than S1 estimated.** S1 put a chop period's gain error near 5% with 30 mV on a sample, which needs about 1100 periods for 0.15%. On the model at tt with 16.35 nV/rtHz a period reads 7.9 to 8.5%, because held samples 50 ns apart are correlated (0.46 one sample apart, 0.21 two apart) through the chain's 7 to 14 MHz poles. The noisy trim's trials run 3000 periods, for a standard error of about 0.14% (trim_noise at tt).
 
-**Long clocked model records were too slow for CI.** The sampler's clock edges took three quarters of model/record.sp's time, 18 s a ms. Long records hold the sampler closed and print the follower where the switch would open, with steps of at most 5 ns, 4.2 s a ms (since the cells became second order, steps of at most 10 ns and about 14 s a ms, with a noisy 0.9 ms trial within 3e-4 of the clocked record in the unit test). A sample then differs from the clocked record's by about 0.5 mV rms, against some 40 mV of noise, and with 50 ns steps the difference was 1.6 mV rms with 17 mV outliers (the two decks on the same seeded noise at tt; trim_noise's unit test holds the gain of a 0.3 ms record to the clocked one within 3e-4). model_flicker reads 1.4667 unclocked against 1.4666 clocked (model_record at tt).
+**Long clocked model records were too slow for CI.** The sampler's clock edges took three quarters of model/record.sp's time, 18 s a ms. Long records hold the sampler closed and print the follower where the switch would open, with steps of at most 5 ns, 4.2 s a ms (since the cells became second order, steps of at most 10 ns and about 14 s a ms, with a noisy 0.9 ms trial within 3e-4 of the clocked record in the unit test). A sample then differs from the clocked record's by about 0.5 mV rms, against some 40 mV of noise, and with 50 ns steps the difference was 1.6 mV rms with 17 mV outliers (the two decks on the same seeded noise at tt; trim_noise's unit test holds the gain of a 0.3 ms record to the clocked one within 3e-4). model_flicker read 1.4667 unclocked against 1.4666 clocked with the first-order model (model_record at tt).
 
-**The model's parameters came from the whole chain and from the design.** Each cell's gain and pole were read at its ports inside one AC of the whole transistor chain, so their product was the chain's own 100 kHz gain, and the servo's tap transresistance (100 and 55 kOhm), R_z (the averager's time constant over C_int) and C_int (a copied array of units) were nominal. Every model bench also read these from a disk cache that an earlier bench of the run had written. Each model bench now simulates each block on its own bench at the corner, in its own folder: input_cell into gain_cell at 20 dB, gain_cell at both settings into trim_cell and the output stage, trim_cell at both settings and both ends of the trim into the output stage, the follower and sampler into 1 pF, and the servo. The tap transresistance is an AC current into the taps (99.83 and 54.94 kOhm at tt), C_int the servo's own plate units as the corner's netlist holds them, and R_z and gm1 the real and imaginary parts of the integrator's response at 500 Hz (334.4 kOhm at tt). The five block decks and the servo take about 45 s of CPU at a corner.
+**The model's parameters came from the whole chain and from the design.** Each cell's gain and pole were read at its ports inside one AC of the whole transistor chain, so their product was the chain's own 100 kHz gain, and the servo's tap transresistance (100 and 55 kOhm), R_z (the averager's time constant over C_int) and C_int (a copied array of units) were nominal. Every model bench also read these from a disk cache that an earlier bench of the run had written. Each model bench now simulates each block on its own bench at the corner, in its own folder: input_cell into gain_cell at 20 dB, gain_cell at both settings into trim_cell and the output stage, trim_cell at both settings and both ends of the trim into the output stage, the follower and sampler into 1 pF, and the servo. The tap transresistance is an AC current into the taps (99.83 and 54.94 kOhm at tt), C_int the servo's own plate units as the corner's netlist holds them, and R_z and gm1 the real and imaginary parts of the integrator's response at 500 Hz (334.4 kOhm at tt). The block decks and the servo take about 50 s at a corner, and 25 s more where the servo's slew aid is measured for the gain change (CI run of bb8ff2d).
 
 **ngspice's switch element is open in AC.** The first AC of the chain bench on the model view read 8.85 at 60 dB against 996 on the transistors, while its transient gain was right. The view's sampler was an sw element, which AC analysis takes as open whatever its control, so only the pedestal source's coupling reached the hold capacitors. The switch is now a conductance that steps smoothly over 10 mV about vdd/2, in a second Verilog-A module (readout_sampler) with the pedestal's source, which costs a quarter less than the same law in B sources (a 1 ms record held in track, 14 s against 18.5 s).
 
