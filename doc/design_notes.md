@@ -102,7 +102,7 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **The cascode-bias source of trim_cell's OTA left saturation at 1.6 V and 85 C.** xmcb feeds the cascode replica xmcd, whose gate rides on the tail, so in trim_cell, whose inputs sit near 1.05 V, it keeps only vdd less the common mode and the replica's Vgs. At 8/2 its Vdsat took the margin to -28.0 mV at fs, -1.3 mV at ff and 44.1 mV at sf, each at 1.6 V and 85 C (gain_op at the crossed corners). xmcb and its reference xmb2 are now 16/1, and the least margin of both cells in the chain is 80.9, 99.3 and 86.7 mV at those corners (gain_op, gain_cell on its schematic).
 
-**A switched-out feedback capacitor floats.** At 20 dB the 0 dB capacitor's plate cfp is cut from the summing node by both halves of its transmission gate, and at 0 dB the lead capacitor's plate cgp is, so each plate follows the output through its capacitor and drifts only by leakage. With the full-scale chopped step at 60 dB, cfp stood 24 mV from the summing node when the gain changed to 00, and cgp 21 mV when it changed back (plate bench at tt, gain_cell on its schematic, `make plate`). That puts 9.6 fC and 1.9 fC on the summing node, a step of about 24 mV at gain_cell's output that decays with R_f C_f, some 22 ns, and whose area, 0.5 nV s, is about 26 uV when the servo's 20 us averager spreads it. The gain change itself moves the output by the input offset times the change in gain, volts with 4 mV at the input, so the charge is left in place: the 819 us boost settles to within 5 mV by 260 to 529 us on the model, and the transistor record of the change 00 to 11 (`make settle`), whose lead capacitor plate dumps its charge in the same way, leaves 0.46 mV at the end of boost.
+**A switched-out feedback capacitor floats.** At 20 dB the 0 dB capacitor's plate cfp is cut from the summing node by both halves of its transmission gate, and at 0 dB the lead capacitor's plate cgp is, so each plate follows the output through its capacitor and drifts only by leakage. With the full-scale chopped step at 60 dB, cfp stood 24 mV from the summing node when the gain changed to 00, and cgp 21 mV when it changed back (`make plate` at tt, gain_cell on its schematic, on commit 7177db3, before the servo's multiplied devices were split). That puts 9.6 fC and 1.9 fC on the summing node, a step of about 24 mV at gain_cell's output that decays with R_f C_f, some 22 ns, and whose area, 0.5 nV s, is about 26 uV when the servo's 20 us averager spreads it. The gain change itself moves the output by the input offset times the change in gain, volts with 4 mV at the input, so the charge is left in place: the 819 us boost settles to within 5 mV by 285 to 477 us on the model (settle_model in the CI run of bb8ff2d), and the transistor record of the change 00 to 11 (`make settle`), whose lead capacitor plate dumps its charge in the same way, leaves 0.46 mV at the end of boost.
 
 ## Offset servo
 
