@@ -38,14 +38,20 @@ def test_refuses_garbled_count():
         run_logic.figure("failures = -1\n", "failures")
 
 
-def test_broken_design_fails_the_run(tmp_path):
+def run_patched(tmp_path, name, old, new):
+    """Run the logic runner on a copy of rtl/ with one replacement in one file."""
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    design = tmp_path / "rtl" / "readout_ctrl.sv"
-    design.write_text(design.read_text().replace("endmodule", ""))
-    print("running the logic runner on a design cut short")
+    path = tmp_path / "rtl" / name
+    path.write_text(path.read_text().replace(old, new))
     result = subprocess.run([sys.executable, "rtl/run_logic.py"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     print(result.stdout, result.stderr)
+    return result
+
+
+def test_broken_design_fails_the_run(tmp_path):
+    print("running the logic runner on a design cut short")
+    result = run_patched(tmp_path, "readout_ctrl.sv", "endmodule", "")
     assert result.returncode != 0
     assert "failures =" not in result.stdout
 
@@ -74,13 +80,9 @@ def test_reads_the_boost_count_a_bench_ran():
 
 
 def test_shortened_reset_test_fails_the_run(tmp_path):
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    bench = tmp_path / "rtl" / "tb_readout_reset.sv"
-    bench.write_text(bench.read_text().replace("readout_ctrl dut", "readout_ctrl #(.BOOST_CYCLES(4096)) dut"))
     print("running the logic runner with the reset test at 4096 boost cycles")
-    result = subprocess.run([sys.executable, "rtl/run_logic.py"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stdout, result.stderr)
+    result = run_patched(tmp_path, "tb_readout_reset.sv", "readout_ctrl dut",
+                         "readout_ctrl #(.BOOST_CYCLES(4096)) dut")
     assert result.returncode != 0
     assert "reset ran at BOOST_CYCLES 4096, not 16384" in result.stderr
     assert "unknown_outputs =" not in result.stdout
