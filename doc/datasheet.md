@@ -36,13 +36,13 @@ The output stage samples the follower while clk is high and holds while clk is l
 
 | Quantity | Value | Source |
 |---|---|---|
-| clk high (track) | 25 ns at 20 MHz; the output settles to the follower within 0.1 mV 0.21 ns after the rising edge at tt | output_block deck of the model bench, tt |
+| clk high (track) | 25 ns at 20 MHz; the output settles to the follower within 0.1 mV 0.21 ns after the rising edge at tt | output_block deck of the model bench, tt, CI run of bb8ff2d |
 | clk low (hold) | 25 ns at 20 MHz | |
-| outp, outn valid | 0.30 ns after clk falls through vdd/2, within 0.1 mV of the held value | output_block deck, tt |
-| droop over the hold | under 1 uV in 21 ns | output_block deck, tt |
-| pedestal | about -5 to -7 mV a side, common to both; its difference is +0.44% of the differential level, which the gain and the trim include | output_block deck, tt |
+| outp, outn valid | 0.30 ns after clk falls through vdd/2, within 0.1 mV of the held value | output_block deck, tt, CI run of bb8ff2d |
+| droop over the hold | under 1 uV in 21 ns | output_block deck, tt, CI run of bb8ff2d |
+| pedestal | about -5 to -7 mV a side, common to both; its difference is +0.44% of the differential level, which the gain and the trim include | output_block deck, tt, CI run of bb8ff2d |
 
-The two 1 pF hold capacitors stand for the ADC's sampling capacitors: in the array the ADC samples outp and outn at the end of the hold, and any capacitance it or its wiring adds sits in parallel with them. Read the ADC during the low phase, from 1 ns after the falling edge of clk to the next rising edge. The chain's held-step gain with capacitance added on outp and outn is listed below (`make datasheet` at tt); the follower's 0.4 mA sink and the switch's on resistance set how much the track phase can charge.
+The two 1 pF hold capacitors stand for the ADC's sampling capacitors: in the array the ADC samples outp and outn at the end of the hold, and any capacitance it or its wiring adds sits in parallel with them. Read the ADC during the low phase, from 1 ns after the falling edge of clk to the next rising edge. The chain's held-step gain with capacitance added on outp and outn is listed below (`make datasheet` at tt on commit 286645b); the follower's 0.4 mA sink and the switch's on resistance set how much the track phase can charge.
 
 | Added on outp and outn, a side | Held-step 60 dB gain at tt |
 |---|---|
