@@ -33,7 +33,7 @@ unit: deps
 	$(PYTHON) -m pytest -v tests
 
 # gain_cell from its Magic script
-build/gds/gain_cell.gds: layout/gain_cell.tcl
+build/gds/gain_cell.gds: layout/gain_cell.tcl layout/draw.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gain_cell.tcl
 
 layout: build/gds/gain_cell.gds
