@@ -362,10 +362,14 @@ proc capacitor {name side x y} {
     }
 }
 
-# Channel columns: one metal3 column for each net and side, through all of the net's straps
+# Channel columns: one metal3 column for each net and side, through all of the net's straps.
+# Each column carries its net's name, which the layout checks read.
 proc draw_columns {} {
     global drops
     foreach net [array names drops] {
+        lassign [lindex $drops($net) 0] x y
+        area $x $y $x $y
+        label $net c metal3
         foreach x [lsort -unique -real [lmap d $drops($net) {lindex $d 0}]] {
             set ys [lmap d $drops($net) {if {[lindex $d 0] != $x} continue; lindex $d 1}]
             set y1 [tcl::mathfunc::min {*}$ys]
