@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from readout import trim_bench
+from readout import schematic_op, trim_bench
 
 CELL = "gain_cell"
 SCHEMATIC = "cells/ota_fd.spice"
@@ -185,10 +185,16 @@ def short_wires(netlist_text, cell=CELL):
     return "\n".join(lines[:start + 1] + shorted + lines[end:]) + "\n"
 
 
-def deck_body(devices):
-    """The operating point of the gain loop bench, with every OTA finger's Vds and Vdsat."""
+def deck_body(devices, nodeset=(), dump=None):
+    """The operating point of the gain loop bench, with every OTA finger's Vds and Vdsat.
+
+    nodeset gives starting node voltages; dump names a file for every node's voltage.
+    """
     lines = list(SURROUNDINGS)
+    lines += [".nodeset v(%s)=%.9g" % (node, value) for node, value in nodeset]
     lines += [".control", "option klu", "set num_threads=1", "op"]
+    if dump:
+        lines += ["print all > %s" % dump]
     for node in NODES:
         lines += ["let value = v(%s)" % node, 'echo "cell_op_node %s $&value"' % node]
     for device in devices:
@@ -197,6 +203,18 @@ def deck_body(devices):
                   'echo "cell_op_device %s $&vds $&vdsat"' % device.name]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def node_voltages(dump_text):
+    """Node voltages of a `print all` dump, as (node, volts); internal nodes of devices aside."""
+    found = []
+    for line in dump_text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    if not found:
+        raise trim_bench.SimulationError("the operating point dump holds no node voltage")
+    return found
 
 
 def read_run(log_text, devices):
@@ -264,13 +282,18 @@ def main():
     # At DC every capacitor is open, so the netlist with its wire resistors shorted has the
     # operating point of the capacitance-only extraction, on the same devices and names.
     shorted = short_wires(netlist)
-    body = deck_body(devices)
-    print("cell_op: operating point with wire resistance")
-    error_rc, margins_rc = read_run(
-        trim_bench.simulate(body, os.path.join(work, "rc")), devices)
     print("cell_op: operating point with wire resistors shorted")
-    error_c, margins_c = read_run(
-        trim_bench.simulate(body, os.path.join(work, "c"), netlist_text=shorted), devices)
+    dump = os.path.abspath(os.path.join(work, "c", "nodes.txt"))
+    error_c, margins_c = read_run(trim_bench.simulate(
+        deck_body(devices, dump=dump), os.path.join(work, "c"), netlist_text=shorted), devices)
+
+    # The wire-resistance run starts from the shorted run's node voltages, which brings its
+    # 70,000 wire pieces to the operating point in seconds instead of minutes of gmin stepping.
+    print("cell_op: operating point with wire resistance")
+    with open(dump) as handle:
+        nodeset = node_voltages(handle.read())
+    error_rc, margins_rc = read_run(
+        trim_bench.simulate(deck_body(devices, nodeset), os.path.join(work, "rc")), devices)
 
     # report both runs
     least_rc, margin_rc = least_margin(margins_rc)
@@ -285,9 +308,31 @@ def main():
     print("headroom_mv = %.3f" % (1000 * margin_rc))
 
 
-def run():
+def capacitance_only(deck):
+    """Run a deck on the cell's netlist with its wire resistors shorted, and print its figures."""
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        shorted = short_wires(handle.read())
+    with open(deck) as handle:
+        body = "\n".join(handle.read().splitlines()[1:]) + "\n"
+    print("cell_op: %s on %s with its wire resistors shorted" % (deck, CELL))
+    log = trim_bench.simulate(body, os.path.join(work, "ac"), netlist_text=shorted)
+    found = schematic_op.figures(log)
+    if not found:
+        raise trim_bench.SimulationError("%s printed no figure" % deck)
+    for name, value in found:
+        print("%s = %.6g" % (name, value))
+
+
+def run(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        main()
+        if argv[:1] == ["ac"] and len(argv) == 2:
+            capacitance_only(argv[1])
+        elif argv:
+            raise ValueError("usage: python3 -m readout.cell_op [ac DECK]")
+        else:
+            main()
     except (trim_bench.SimulationError, KeyError, OSError, ValueError) as error:
         print("cell_op: %s" % error)
         return 1

@@ -1,6 +1,7 @@
 """Tests of the gain cell's operating-point bench."""
 
 import os
+import re
 
 import pytest
 
@@ -126,9 +127,16 @@ def test_shift_is_a_magnitude_in_both_orders():
     assert cell_op.cm_shift(0.02, 0.05) == pytest.approx(0.03)
 
 
-def fake_simulation(monkeypatch, logs, decks):
+def fake_simulation(monkeypatch, logs, decks, bodies=None):
     def simulate(body, folder, netlist_text=None):
         decks[os.path.basename(folder)] = netlist_text
+        if bodies is not None:
+            bodies[os.path.basename(folder)] = body
+        dump = re.search(r"^print all > (\S+)$", body, re.M)
+        if dump:
+            os.makedirs(os.path.dirname(dump.group(1)), exist_ok=True)
+            with open(dump.group(1), "w") as handle:
+                handle.write(case("cell_op_nodes.txt"))
         return case(logs[os.path.basename(folder)])
 
     monkeypatch.setattr(cell_op.trim_bench, "simulate", simulate)
@@ -144,9 +152,11 @@ def figures(text):
 def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
     print("whole bench on the known logs")
     decks = {}
-    fake_simulation(monkeypatch, {"rc": "cell_op_rc.log", "c": "cell_op_c.log"}, decks)
+    bodies = {}
+    fake_simulation(monkeypatch, {"rc": "cell_op_rc.log", "c": "cell_op_c.log"}, decks, bodies)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cell_op.run() == 0
+    assert cell_op.run([]) == 0
+    assert ".nodeset v(xg.xota_tail)=0.364" in bodies["rc"] and ".nodeset" not in bodies["c"]
     out = capsys.readouterr().out
     assert figures(out) == pytest.approx({
         "ota_fingers": 4, "cm_error_c_mv": 20, "cm_error_rc_mv": 50, "cm_shift_mv": 30,
@@ -160,7 +170,7 @@ def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
 def test_bench_fails_on_a_bad_log(monkeypatch, tmp_path, capsys, logs):
     fake_simulation(monkeypatch, logs, {})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cell_op.run() == 1
+    assert cell_op.run([]) == 1
     out = capsys.readouterr().out
     assert not figures(out)
 
@@ -172,5 +182,43 @@ def test_bench_fails_on_a_bad_netlist(monkeypatch, tmp_path, capsys, netlist):
     fake_simulation(monkeypatch, {"rc": "cell_op_rc.log", "c": "cell_op_c.log"}, decks)
     monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cell_op.run() == 1
+    assert cell_op.run([]) == 1
     assert not decks and not figures(capsys.readouterr().out)
+
+
+def test_node_voltages_of_a_dump():
+    print("node voltages of a print-all dump, in order")
+    assert cell_op.node_voltages(case("cell_op_nodes.txt")) == [
+        ("gp", 0.9392), ("xg.xota_tail", 0.364), ("xg.xota_x1n", 1.2505)]
+
+
+@pytest.mark.parametrize("text", ["", "gp = nan-ish\n"])
+def test_node_voltages_refuse_an_empty_or_garbled_dump(text):
+    print("dump %r must fail" % text)
+    with pytest.raises((cell_op.trim_bench.SimulationError, ValueError)):
+        cell_op.node_voltages(text)
+
+
+def test_ac_deck_runs_on_the_shorted_netlist(monkeypatch, tmp_path, capsys):
+    print("an AC deck runs on the netlist without wire resistors and prints its figures")
+    decks = {}
+    fake_simulation(monkeypatch, {"ac": "cell_op_ac.log"}, decks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cell_op.run(["ac", os.path.join(CASES, "cell_op_ac.sp")]) == 0
+    out = capsys.readouterr().out
+    assert figures(out) == pytest.approx({"fc_dm20": 1.08e7, "pm_deg": 61.5, "fc_dm20_mhz": 10.8})
+    assert "Rw" not in decks["ac"] and "X9 xota_dr xota_tail" in decks["ac"]
+
+
+@pytest.mark.parametrize("argv", [["ac"], ["dc", "x.sp"], ["ac", "x.sp", "y"]])
+def test_bad_arguments_fail(capsys, argv):
+    print("arguments %s must fail" % argv)
+    assert cell_op.run(argv) == 1
+    assert not figures(capsys.readouterr().out)
+
+
+def test_ac_deck_without_figures_fails(monkeypatch, tmp_path, capsys):
+    print("an AC run that prints nothing must fail")
+    fake_simulation(monkeypatch, {"ac": "cell_op_cut.log"}, {})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cell_op.run(["ac", os.path.join(CASES, "cell_op_ac.sp")]) == 1

@@ -1,0 +1,5 @@
+Loop margin deck for the cell_op tests
+.control
+op
+.endc
+.end
