@@ -38,11 +38,12 @@ xst2pp ap hi t2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.2
 * p feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
 xscfpn ap hib cfp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscfpp ap hi cfp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 400 fF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 660 fF: R_f C_f = R_in C_sum at the 0 dB tap, C_sum being the pair's 423 fF of gate,
+* about 100 fF of switch drains and the drawn summing node's 117 fF
+xcfp cfp fbn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xscgpn ap hi cgp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscgpp ap hib cgp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 91 fF: bypasses the summing node and the distributed capacitance of the string
+* 91 fF: above R_in C_sum / R_f = 64 fF, to bypass the string's distributed capacitance too
 xcgp cgp fbn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * p servo current into the selected tap
@@ -86,11 +87,12 @@ xst2np an hi t2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.2
 * n feedback capacitors, C_f for 0 dB and a lead capacitor for 20 dB
 xscfnn an hib cfn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscfnp an hi cfn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 400 fF: R_f C_f = R_in C_sum at the 0 dB tap
-xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 660 fF: R_f C_f = R_in C_sum at the 0 dB tap, C_sum being the pair's 423 fF of gate,
+* about 100 fF of switch drains and the drawn summing node's 117 fF
+xcfn cfn fbp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xscgnn an hi cgn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xscgnp an hib cgn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 91 fF: bypasses the summing node and the distributed capacitance of the string
+* 91 fF: above R_in C_sum / R_f = 64 fF, to bypass the string's distributed capacitance too
 xcgn cgn fbp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * n servo current into the selected tap

@@ -169,9 +169,9 @@ ring ps vdd
 
 # Feedback and lead capacitors, the bottom plates out to the string's far end
 set cap_y [expr {[lindex $rows(ps,ring) 3] + 10.0}]
-foreach {name net side dy stack_x} {cf cfp 14 0 -51.0 cg cgp 6.5 14.5 -50.0} {
+foreach {name net side dy stack_x} {cf cfp 18 0 -51.0 cg cgp 6.5 15.4 -50.0} {
     foreach sign {-1 1} suffix {p n} {
-        set x [expr {$sign * 60.0}]
+        set x [expr {$sign * 62.0}]
         set y [expr {$cap_y + $dy}]
         capacitor xc$name$suffix $side $x $y
         set reach_x [expr {$sign * -$stack_x}]
@@ -231,18 +231,19 @@ foreach side {-1 1} suffix {p n} {
 }
 
 # Sense capacitors across the sense resistors, mirrored
+set sense_c 7
 foreach side {-1 1} suffix {n p} {
     set cx [expr {$side * 30.0}]
-    capacitor xcs$suffix 5 $cx $cap_y
-    set stack_x [expr {$cx - $side * 4.5}]
-    hbar metal4 [expr {$cx - $side * 2.0}] $stack_x $cap_y 0.8
+    capacitor xcs$suffix $sense_c $cx $cap_y
+    set stack_x [expr {$cx - $side * ($sense_c / 2.0 + 2.0)}]
+    hbar metal4 [expr {$cx - $side * ($sense_c / 2.0 - 0.5)}] $stack_x $cap_y 0.8
     stack $stack_x $cap_y 2 4 0.6 0.6
     set far [expr {$side < 0 ? "fbn" : "fbp"}]
     vbar metal2 $stack_x $cap_y [expr {$cap_y + 2.0}] 0.4
     hbar metal2 $stack_x [lindex [columns $far] 0] [expr {$cap_y + 2.0}] 0.4
     reach $far [lindex [columns $far] 0] [expr {$cap_y + 2.0}]
-    set plate_x [expr {$cx + $side * 5.2}]
-    hbar metal3 [expr {$cx + $side * 3.6}] $plate_x [expr {$cap_y - 2.6}] 0.6
+    set plate_x [expr {$cx + $side * ($sense_c / 2.0 + 2.7)}]
+    hbar metal3 [expr {$cx + $side * ($sense_c / 2.0 + 1.1)}] $plate_x [expr {$cap_y - 2.6}] 0.6
     stack $plate_x [expr {$cap_y - 2.6}] 2 3 0.6 0.6
     hbar metal2 $plate_x [expr {$side * -$column(cms)}] [expr {$cap_y - 2.6}] 0.4
     reach cms [expr {$side * -$column(cms)}] [expr {$cap_y - 2.6}]
