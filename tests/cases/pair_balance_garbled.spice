@@ -1,0 +1,11 @@
+* pair_balance garbled capacitor
+.subckt cell a b c d g
+C1 a 0 55f
+C2 a g 4e-14
+C3 a c 5f
+C4 b 0 6l1f
+C5 b g 40f
+C6 b d 2f
+C7 c 0 45f
+C8 d 0 48.5f
+.ends cell
