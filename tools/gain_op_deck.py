@@ -24,11 +24,9 @@ rsn sn inn 2.5k
 """
 
 # ota_fd devices and their models
-# The diode-side cascodes xmpsc and xmprc are left out: they only set the Vds of the
-# common-mode diodes, and at fast PMOS and 85 C they are in triode by design.
 OTA = ("xmb0 xmb1 xmb2 xmb3 xmpq xmt1 xm1 xm2 xmcb xmcd xmc1 xmc2 xm3 xm4 xm3c xm4c xm5 xm6 xm7 xm8 "
-       "xme0 xme1 xmes xmer xmps xmpr").split()
-PMOS = {"xmb2", "xmpq", "xmcb", "xm3", "xm4", "xm3c", "xm4c", "xm5", "xm6", "xmps", "xmpr"}
+       "xme0 xme1 xmes xmer xmps xmpsc xmpr xmprc").split()
+PMOS = {"xmb2", "xmpq", "xmcb", "xm3", "xm4", "xm3c", "xm4c", "xm5", "xm6", "xmps", "xmpsc", "xmpr", "xmprc"}
 LVT = {"xm1", "xm2", "xmcd", "xmc1", "xmc2", "xmes", "xmer"}
 
 # gain cells inside the chain
