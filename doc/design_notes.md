@@ -84,7 +84,21 @@ Each entry is a design failure met while the chain was brought up, with its caus
 
 **Uncascoded first-stage loads held the OTA gain near 51 dB.** At ff_low_hot the loads' gds (2.3e-5 S) set the first stage to a gain of 51, and the second stage gave 7 into about 7 kOhm (an operating-point dump at ff_low_hot on the landed netlist, and stab_gain at ff_hot: 20 dB loop gain 31.7). PMOS cascodes (xm3c, xm4c) biased by a strongly inverted replica diode (xmb3, xmpq), a second stage at L = 1 um in moderate inversion and 120 kOhm of CM sense raise the smallest 10 kHz loop gain to 682 at ff_hot and 506 at fs_low_hot (stab_gain at ff_hot and fs_low_hot).
 
-**With cascoded loads the outputs latched high at ss_cold.** The CMFB diode xmps saw Vds = Vsg (0.7 V) while the cascoded loads saw 0.19 V, so the 1:2 mirror gave only 1.7 and the degenerated error pair could not make up the difference; the outputs sat at 1.56 V and every loop gain read 0.002 (stab_gain and an operating-point dump at ss_cold). The diode now sits under a cascode of the loads' own size and gate bias (xmpsc, xmprc), which restores the ratio (xm3 69.55 uA against xmps 34.71 uA at ss_cold). At fast PMOS and 85 C these two cascodes enter triode by design and are left out of the headroom list.
+**With cascoded loads the outputs latched high at ss_cold.** The CMFB diode xmps saw Vds = Vsg (0.7 V) while the cascoded loads saw 0.19 V, so the 1:2 mirror gave only 1.7 and the degenerated error pair could not make up the difference; the outputs sat at 1.56 V and every loop gain read 0.002 (stab_gain and an operating-point dump at ss_cold). The diode now sits under a cascode of the loads' own size and gate bias (xmpsc, xmprc), which restores the ratio (xm3 69.55 uA against xmps 34.71 uA at ss_cold).
+
+**The CMFB diode cascodes were in triode at ff_hot.** xmpsc and xmprc sat 16 to 18 mV below Vdsat at ff_hot in both cells and at every detector common mode, so gain_op had left them out of its headroom list. The diode's Vsg must hold its own Vds, which matches the loads', and the cascode's. At W/L = 160 it was 351 mV, against 263 mV for the two Vdsat, so no pcas bias could give each device 50 mV and resizing xmpq alone could not help. The diodes xmps and xmpr went to 60/1 um and the loads xm3 and xm4 to 120/1 um, which keeps the 1:2 ratio and raises the diode's Vsg to 444 mV at ff_hot. xmpq went from 3 to 2.8 um, so that the loads and the cascodes keep about the same margin. gain_op now checks every ratio device.
+
+| Figure, least of both cells | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Vds - Vdsat of xmpsc and xmprc before (mV) | operating-point dump of gain_op's chain, ca5e9b2 | 212.5 | 423.7 | -18.5 |
+| Vds - Vdsat of xmpsc and xmprc after (mV) | the same dump, 0d7dfdd | 282.7 | 483.5 | 59.9 |
+| Vds - Vdsat of xm3 and xm4 before (mV) | the same dump, ca5e9b2 | 107.7 | 97.5 | 118.0 |
+| Vds - Vdsat of xm3 and xm4 after (mV) | the same dump, 0d7dfdd | 64.4 | 61.6 | 65.9 |
+| headroom_min_mv after (mV) | gain_op, 0d7dfdd | 63.2 | 59.1 | 59.9 |
+| 10 kHz loop gain before and after | stab_gain, schematic, ca5e9b2 and 0d7dfdd | 958 and 875 | 973 and 916 | 664 and 542 |
+| CM phase margin before and after (deg) | stab_cmfb, schematic, ca5e9b2 and 0d7dfdd | 67.6 and 72.2 | 73.2 and 76.2 | 59.0 and 66.4 |
+
+The loop gain falls because the loads now sit nearer their Vdsat. The smaller load gates raise the common-mode margin. Noise stays at 13.57 nV/rtHz at tt (noise on 0d7dfdd). gain_cell's layout still has the old sizes, so the rows that simulate its extracted netlist read the old cell until it is redrawn.
 
 **Error-amplifier tails at a different L from the reference starved the loads.** Tails at L = 4 um mirrored from an L = 2 um reference carried less than the pair needed, and both cells latched low at ss_cold and fs_low_hot (gain_op at ss_cold and fs_low_hot). Every matched NMOS mirror (xmb0, xmb1, xmb3, xmt1, xme0, xme1, xm7, xm8) now shares L = 2 um.
 
