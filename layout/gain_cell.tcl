@@ -26,10 +26,11 @@ unit PAIR sky130_fd_pr__nfet_01v8_lvt 12.5 0.5 4
 unit CASN sky130_fd_pr__nfet_01v8_lvt 5 0.5 2
 unit REPLICA sky130_fd_pr__nfet_01v8_lvt 2.5 0.5 1
 unit ERR sky130_fd_pr__nfet_01v8_lvt 4 0.5 2
-unit LOAD sky130_fd_pr__pfet_01v8_lvt 20 1 4
+unit LOAD sky130_fd_pr__pfet_01v8_lvt 15 1 2
+unit LOAD_CAS sky130_fd_pr__pfet_01v8_lvt 20 1 4
 unit OUT sky130_fd_pr__pfet_01v8_lvt 15 1 2
 unit PBIAS sky130_fd_pr__pfet_01v8_lvt 8 1 1
-unit PCAS sky130_fd_pr__pfet_01v8_lvt 1.5 1 1
+unit PCAS sky130_fd_pr__pfet_01v8_lvt 1.4 1 1
 unit PULLUP sky130_fd_pr__pfet_01v8 0.42 20 1
 unit DUMMY_SW sky130_fd_pr__nfet_01v8_lvt 8 0.15 1
 unit DUMMY_SWP sky130_fd_pr__pfet_01v8_lvt 8 0.35 2
@@ -339,7 +340,8 @@ strap n4 bnc 6.1 {mc1 g mc2 g mcd g}
 ring n4 vss
 
 # load cascodes and the common-mode diodes' cascodes
-row p2 [above n4 3.0] 0.8 {DUMMY_LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD DUMMY_LOAD} \
+row p2 [above n4 3.0] 0.8 {DUMMY_LOAD LOAD_CAS LOAD_CAS LOAD_CAS LOAD_CAS LOAD_CAS LOAD_CAS LOAD_CAS LOAD_CAS \
+        LOAD_CAS LOAD_CAS LOAD_CAS LOAD_CAS DUMMY_LOAD} \
     {- mpsc mprc m4c m3c m3c m4c m3c m4c m4c m3c mprc mpsc -}
 pair_strap p2 x1n 1.0 2.0 {m3c d} {m4c d}
 strap p2 cmc 3.0 {mpsc d}
@@ -351,13 +353,13 @@ strap p2 pcas 21.1 {m3c g m4c g mpsc g mprc g}
 ring p2 vdd
 
 # loads and the common-mode diodes, 1:2
-row p1 [above p2] 0.8 {DUMMY_LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD DUMMY_LOAD} \
+row p1 [above p2] 0.8 {DUMMY_OUT LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD LOAD DUMMY_OUT} \
     {- mps mpr m4 m3 m3 m4 m3 m4 m4 m3 mpr mps -}
 pair_strap p1 l1n 1.0 2.0 {m3 d} {m4 d}
 strap p1 cmd 3.0 {mps d}
 strap p1 crd 4.0 {mpr d}
-strap p1 cmc 21.1 {m3 g m4 g mps g}
-strap p1 cmr 21.9 {mpr g}
+strap p1 cmc 16.1 {m3 g m4 g mps g}
+strap p1 cmr 16.9 {mpr g}
 ring p1 vdd {m3 s m4 s mps s mpr s}
 
 # second stage and the PMOS bias

@@ -84,12 +84,7 @@ def is_ota_device(device, prefix="xota_"):
         return False
 
     # The start-up devices are off or in triode by design, so they are left out.
-    if prefix + "nsu" in nets:
-        return False
-
-    # The diode-side cascodes only set the Vds of the common-mode diodes and are in triode by
-    # design at fast PMOS and 85 C, so they are left out as in the schematic's headroom row.
-    return not (gate == prefix + "pcas" and {drain, source} & {prefix + "cmd", prefix + "crd"})
+    return prefix + "nsu" not in nets
 
 
 def ota_devices(netlist_text, cell=CELL):

@@ -22,16 +22,16 @@ def body_lines(text):
 
 
 def test_selects_the_ota_fingers_only():
-    print("tail fingers, a load and a diode counted; switches, dummies, start-up and cascode left out")
+    print("tail fingers, a load, a diode and its cascode counted; switches, dummies and start-up left out")
     devices = cell_op.ota_devices(case("cell_op_extracted.spice"))
-    assert [device.name for device in devices] == ["x0", "x1", "x2", "x12"]
-    assert [device.width for device in devices] == [10, 10, 5, 20]
+    assert [device.name for device in devices] == ["x0", "x1", "x2", "x11", "x12"]
+    assert [device.width for device in devices] == [10, 10, 5, 20, 20]
     assert len(cell_op.transistors(case("cell_op_extracted.spice"))) == 11
 
 
 def test_schematic_widths_leave_out_the_same_devices():
     widths = cell_op.schematic_widths(case("cell_op_ota.spice"))
-    assert widths == {"sky130_fd_pr__nfet_01v8": 20, "sky130_fd_pr__pfet_01v8_lvt": 25}
+    assert widths == {"sky130_fd_pr__nfet_01v8": 20, "sky130_fd_pr__pfet_01v8_lvt": 45}
 
 
 def test_fingers_add_up_to_the_schematic():
@@ -68,7 +68,7 @@ def test_shorting_joins_the_pieces_and_keeps_the_kit_devices():
 
 def test_shorting_keeps_the_device_selection():
     shorted = cell_op.short_wires(case("cell_op_extracted.spice"))
-    assert [device.name for device in cell_op.ota_devices(shorted)] == ["x0", "x1", "x2", "x12"]
+    assert [device.name for device in cell_op.ota_devices(shorted)] == ["x0", "x1", "x2", "x11", "x12"]
 
 
 def test_joined_ports_fail():
@@ -101,7 +101,7 @@ def test_log_gives_the_common_mode_error_and_margins():
     devices = cell_op.ota_devices(case("cell_op_extracted.spice"))
     error, margins = cell_op.read_run(case("cell_op_rc.log"), devices)
     assert error == pytest.approx(0.05)
-    assert margins == pytest.approx({"x0": 0.2, "x1": 0.17, "x2": 0.25, "x12": 0.3})
+    assert margins == pytest.approx({"x0": 0.2, "x1": 0.17, "x2": 0.25, "x11": 0.4, "x12": 0.3})
     assert cell_op.least_margin(margins) == ("x1", pytest.approx(0.17))
 
 
@@ -159,7 +159,7 @@ def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
     assert ".nodeset v(xg.xota_tail)=0.364" in bodies["rc"] and ".nodeset" not in bodies["c"]
     out = capsys.readouterr().out
     assert figures(out) == pytest.approx({
-        "ota_fingers": 4, "cm_error_c_mv": 20, "cm_error_rc_mv": 50, "cm_shift_mv": 30,
+        "ota_fingers": 5, "cm_error_c_mv": 20, "cm_error_rc_mv": 50, "cm_shift_mv": 30,
         "headroom_c_mv": 200, "headroom_mv": 170})
     assert "with wire resistance in x1 " in out and "with wires shorted in x2 " in out
     assert decks["rc"] is None and "Rw" not in decks["c"] and "X9 xota_dr xota_tail" in decks["c"]
