@@ -297,7 +297,7 @@ Review of the signed-off chain
 
 Four readings of the signed-off chain (its netlists, its benches against their rows, the drawn cell
 with its extraction, and the model, logic and documents) found that some of the sign-off evidence was
-weaker than its rows. Cases T6 to T8 concern gain_cell's layout and are taken up with its redraw.
+weaker than its rows. Cases T6 to T8 concern gain_cell's layout, which was redrawn to a mirrored floorplan.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +347,30 @@ weaker than its rows. Cases T6 to T8 concern gain_cell's layout and are taken up
      - ``headroom_output`` at three corners, and out_op at the low-resistor and reference-current
        crossings (doc/design_notes.md, "Crossed corners"). The row's bench still drives the output
        stage from ideal sources at vcmt, which signoff/pending lists.
+   * - T6
+     - gain_cell's supplies were 0.26 to 0.4 um tracks, the OTA's 0.63 mA through one 190 um metal2
+       strap and 360 uA of sink current on the ground track between the CMFB's error tails. With wire
+       resistance the output common-mode error went from +17.7 to -127.7 mV.
+     - blocks on the drawn cell
+     - Every row's guard ring is strapped along its whole length on metal1 to metal4 and fed from a
+       metal3 frame at both ends; the tail, error tails and bias reference share one row and one strap.
+     - ``rc_cm_shift_gain_cell`` and ``rc_headroom_gain_cell`` (signoff/gain_cell_rc.toml), three
+       corners.
+   * - T7
+     - The differential nets of gain_cell were routed by a track allocator, not alike (x1n 190.7 fF
+       against x1p 175.1 fF; x1n to outn 7.95 fF against 0.12 fF).
+     - margin at risk
+     - A floorplan mirrored about the cell's axis; each paired strap is drawn as one call that
+       crosses its twin at the axis; no placer, router or netlist table.
+     - ``pair_balance_gain_cell`` (signoff/gain_cell.toml); the fault ``pair_gates_swapped``.
+   * - T8
+     - Each string's sections lay in sequence, 87.6 um between the centroids of the input and
+       feedback sections, so a 1%/mm gradient gave 0.09% of gain error.
+     - margin at risk
+     - p and n units alternate with end dummies, and each section holds slots about the array's
+       centre (0.8 um between section centroids).
+     - ``centroid_gain_cell`` (signoff/gain_cell.toml), with the fault ``pair_slot_slip``; the gain
+       rows.
    * - T9
      - No document stated the held samples' noise (kT/C included) or the output load.
      - documents

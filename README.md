@@ -112,8 +112,11 @@ files and holds each figure to the specification. Its last line is the verdict, 
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 signoff/pending.
 
-There are two configurations. signoff/gain_cell.toml judges the drawn gain_cell alone: DRC, LVS,
-C-only extraction and its loop bench (stab_cell) on the extracted netlist. signoff/readout.toml holds
+There are three configurations. signoff/gain_cell.toml judges the drawn gain_cell alone: DRC, LVS,
+C-only extraction, its loop bench (stab_cell) on the extracted netlist, the capacitance balance of its
+paired nets (readout/pair_balance.py) and the centroids of its matched groups read from the layout
+(readout/centroid.py). signoff/gain_cell_rc.toml extracts the same layout with wire resistance and
+holds the cell's operating point to the C-only one (readout/cell_op.py). signoff/readout.toml holds
 every row of the chain, and every bench that contains gain_cell simulates its extracted netlist. The
 one exception is gain_op, which reads devices by name for the headroom and switch-resistance rows:
 it runs the whole chain with gain_cell's schematic, which has the same operating point as its C-only
@@ -123,7 +126,7 @@ extraction.
 |---|---|
 | `make` | simulates the whole chain at the typical corner and prints its 60 dB gain |
 | `make test` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make layout` | draws gain_cell from layout/gain_cell.tcl into build/gds/gain_cell.gds |
+| `make layout` | draws gain_cell from layout/gain_cell.tcl, with the helpers of layout/draw.tcl, into build/gds/gain_cell.gds |
 | `make doc/gain_cell_layout.png` | writes the layout picture with layout/plot.py (KLayout's Python module, `PYTHON_EXE`) |
 | `make crossed` | each block's shortest benches at the crossed corners of corners/crossed.toml, and out_op at the reference-current crossings, outside CI |
 | `make settle` | the gain change from 00 to 11 on transistors at tt under the 16384-cycle boost, an 830 us transient of about an hour |
@@ -140,13 +143,13 @@ Both `make` and `make test` install the Python packages they use. `bash .ci/run`
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| layout/ | the Magic script that draws gain_cell, and the script of its picture (doc/gain_cell_layout.png) |
+| layout/ | the Magic script that draws gain_cell to its floorplan (doc/design_notes.md), its drawing helpers, and the script of its picture (doc/gain_cell_layout.png) |
 | corners/ | the crossed corners, a configuration that only `make crossed` uses |
 | benches/ | one ngspice deck an analysis, named after the figures it prints |
 | rtl/ | readout_ctrl, its self-checking bench and its reset test |
 | model/ | the Verilog-A model of the chain, the macro's view around it, its block and record decks, and the wrapper that runs readout_ctrl beside it in ngspice |
 | flow/ | the OpenROAD flow's configuration for readout_ctrl and the script that runs it |
-| readout/ | the held-sample gain measurement, the trim search, the trim bench, the schematic op bench and the model's benches |
+| readout/ | the held-sample gain measurement, the trim search, the trim bench, the schematic op bench, the model's benches and the drawn cell's own checks (pair balance, centroids, RC operating point) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements and the trim search, and the planted faults |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the recorded attempts and the layout picture |

@@ -98,7 +98,7 @@ Each entry is a design failure met while the chain was brought up, with its caus
 | 10 kHz loop gain before and after | stab_gain, schematic, ca5e9b2 and 0d7dfdd | 958 and 875 | 973 and 916 | 664 and 542 |
 | CM phase margin before and after (deg) | stab_cmfb, schematic, ca5e9b2 and 0d7dfdd | 67.6 and 72.2 | 73.2 and 76.2 | 59.0 and 66.4 |
 
-The loop gain falls because the loads now sit nearer their Vdsat. The smaller load gates raise the common-mode margin. Noise stays at 13.57 nV/rtHz at tt (noise on 0d7dfdd). gain_cell's layout still has the old sizes, so the rows that simulate its extracted netlist read the old cell until it is redrawn.
+The loop gain falls because the loads now sit nearer their Vdsat. The smaller load gates raise the common-mode margin. Noise stays at 13.57 nV/rtHz at tt (noise on 0d7dfdd). gain_cell's layout drew the new sizes from commit a0709ef.
 
 **Error-amplifier tails at a different L from the reference starved the loads.** Tails at L = 4 um mirrored from an L = 2 um reference carried less than the pair needed, and both cells latched low at ss_cold and fs_low_hot (gain_op at ss_cold and fs_low_hot). Every matched NMOS mirror (xmb0, xmb1, xmb3, xmt1, xme0, xme1, xm7, xm8) now shares L = 2 um.
 
@@ -154,7 +154,55 @@ The loop gain falls because the loads now sit nearer their Vdsat. The smaller lo
 
 **Copies made with m shared one mismatch draw.** ngspice gives all copies of an m= instance one draw, so the servo's ratio mirrors, tails and common-mode amplifier units were matched too well under mismatch. Each is now separate instances (38 groups of 1 to 29 units). yield_offset reads 2.89 mV and yield_offset_boost 3.01 mV worst over the 30 seeds at ss_cold (mismatch_op), and the pre-trim gain 990.1 to 996.6 (mismatch_ac).
 
+## Gain cell floorplan
+
+gain_cell is drawn mirrored about its vertical axis. Every net of the p side (ap, c1n, x1n, l1n, outp, zp, t1p, t2p, cfp, cgp, srvp, fbn) runs on the left and its twin on the right, and every common-mode net has a column on each side. The sketch gives the rows from the top, with x = 0 at the bar. Capital letters are the units of a matched pair, D a dummy.
+
+```
+           vdd vss   columns    |                                      |   columns   vss vdd
+  p0  (332)  frame   (metal3)   |              xmsu                    |   (metal3)  frame
+  p3  (310)                D q c b  B A A B   |   A B B A  b c q D       xm6 B, xm5 A, xmb2 b, xmcb c, xmpq q
+  p1  (284)          D s r  B A A B           |           A B B A  r s D   xm4 B, xm3 A, xmps s, xmpr r
+  p2  (259)          D s r  B A A B           |           A B B A  r s D   xm4c B, xm3c A, xmpsc s, xmprc r
+  n4  (248)                  D d  B A A B     |     A B B A  d D         xmc2 B, xmc1 A, xmcd d
+  n5  (229)                    D  B A A B     |     A B B A  D           xm2 B, xm1 A
+  n8  (219)                   D k  A B B A    |    A B B A  k D          xmes A, xmer B, xmsd k
+  n6  (198)   D T E T F T T F T E T T T       R       T T T E T F T T F T E T D
+                                                          xmt1 T, xme0 E, xme1 F, xmb0 R
+  n7  (169)          D k b c  B A A B         |         A B B A  c b k D   xm8 B, xm7 A, xmb3 b, xmb1 c, xmsp/xmsn k
+      (131 to 162)   xccp   rzp        sense resistors, n | p         rzn   xccn
+      (99 to 126)    xcgp over xcfp   xcsn   rd   degeneration   rd   xcsp   xcfn under xcgn
+  ps  (84)                     PMOS tap switches, p side | n side
+  ns  (70)                     NMOS tap switches, p side | n side
+      (4 to 62)      D D p n p n p n ... p n p n D D   feedback strings, links above and below
+```
+
+The heights are the rows' channel bottoms in um. The sense capacitors sit at 105 um and the feedback and lead capacitors at 105 and 120 um, on both sides.
+
+Matched groups
+
+| Group | Row | Arrangement | Centroid |
+|---|---|---|---|
+| input pair xm1/xm2 | n5 | B A A B / A B B A, 4 units of 4 x 12.5 um, dummies at both ends inside the ring | both on the axis |
+| cascodes xmc1/xmc2, loads xm3/xm4, load cascodes xm3c/xm4c, second stage xm5/xm6, sinks xm7/xm8 | n4, p1, p2, p3, n7 | as the pair | both on the axis |
+| loads and CMFB diodes xmps/xmpr, cascodes xmpsc/xmprc | p1, p2 | the diodes at both ends of the load rows | all on the axis |
+| tail xmt1 (16 units), error tails xme0/xme1 (4 units each), bias reference xmb0 | n6 | one row about xmb0, one ring, one ground strap | all on the axis |
+| error pair xmes/xmer | n8 | A B B A / A B B A | both on the axis |
+| feedback strings, 3 sections each | array | p and n units alternate, 2 dummies at each end; the input section holds slots 10 and 13 of 22, the middle section 2, 4, 6, 8, 11, 15, 17, 19 and 21, the feedback section the rest | 0.8 um apart at most |
+
+A differential pair runs B A A B on the left half and A B B A on the right, so the mirror image of each A unit is a B unit and both centroids sit on the axis. Each paired strap is drawn by one call: the p net runs at one height on the left and at the next on the right, its twin the other way round, and the two cross at the axis, the p net on metal3. Every pair row leaves 3 um at the axis for that crossing. The common-mode groups use A B B A on each side, so each of their nets is symmetric by itself.
+
+Each string section's centroid lies at the array's centre. With 22 slots a string, a 9-unit and an 11-unit section cannot both be centred exactly, so the middle section sits at slot 11.44, the input section at 11.5 and the feedback section at 11.55 (slots from the left, 7.96 um apart). A string's links run on metal2 tracks above and below the array, one track per section and string, in an order mirrored about the middle of each group of tracks, so that a link and its twin have the same neighbours.
+
+Supplies
+
+Every row sits in its own guard ring, substrate taps for NMOS and an n-well with its taps for PMOS. The ring's bottom side is strapped along the whole row on metal1 to metal4 through continuous via arrays, and the metal4 strap (2 um) runs to the metal3 frames at both edges (vss at +-110 um, vdd at +-114 um, 3 um wide). Sources on the supply drop straight onto that strap. The largest current on one strap is n7's 380 uA (xm7, xm8, xmb1, xmb3): 150 um of 2 um metal4 is 3.5 Ohm, and fed from both ends with the current spread along it the drop across the row stays under 0.2 mV. The tail, error tails and bias reference share n6's strap, so the ground difference that moved the output common mode in the first drawing cannot arise.
+
+Ports are on metal at the cell's edges: vdd and vss on the frames at the top, outp, outn, ibn and vcm on their columns at the top, hi, hib, srvp and srvn on columns outside the frames at the bottom, and the strings' ends inp, inn, fbp and fbn at the bottom.
+
 ## Gain cell layout
+
+The first drawing of gain_cell used a row packer and a track allocator. Its faults, and those of the mirrored redraw, are below.
 
 **Guard rings of unequal devices overlapped.** Abutting the 16 um tap switch against the 4 um servo switch gave Magic's "This layer can't abut or partially overlap between subcells" (4 errors, the first build with the switch rows). The kit generators put each device's ring on its fixed box, so only devices of equal height can share a ring edge. Devices of unequal height now sit 1 um apart with a strip of local interconnect bridging the rings, and each PMOS row lies in one drawn n-well.
 
@@ -177,6 +225,34 @@ The loop gain falls because the loads now sit nearer their Vdsat. The smaller lo
 **A 30 um finger in the long tail broke the latch-up tap distance.** With the tail drawn as 17 fingers of 30 um, signoff's DRC failed LU.2 (n-diffusion more than 15 um from a substrate tap) at four strips in the middle of the device. The script's own check had passed, because Magic's default DRC style skips the latch-up rules. The tail is 20 fingers of 25.5 um, and the script now checks with the full style.
 
 **The full DRC style before the GDS write broke the resistors.** With `drc style drc(full)` selected ahead of `gds write`, the GDS held 72 instead of 151 resistor-marker shapes, the extracted gain_cell had generic poly resistors, and the chain read 985.87 at tt. The script writes the GDS first and checks afterwards, and the written layers are the same as without the check.
+
+**Supplies on thin tracks (first drawing).** The OTA's 0.63 mA came through one 0.4 x 190 um metal2 strap, about 60 Ohm and 38 mV, and 360 uA of sink current ran on the ground track between the CMFB's error tails xme0 and xme1 at the two ends of a row. On an RC extraction of that drawing the output common-mode error went from +17.7 to -127.7 mV and the tail node from 0.364 to 0.247 V (stab_cell's operating point at tt). The redraw straps every ring on metal1 to metal4 along its row and feeds it from frames at both edges, and puts the tail, error tails and bias reference in one row on one strap (see the floorplan). On the redraw the error moves by 3.8 to 4.6 mV over the three corners, and the least margin of the OTA's devices falls from 56 to 60 mV to 51 to 53 mV, on the loads (cell_op in `signoff run signoff/gain_cell_rc.toml` on commit a0709ef).
+
+**Differential nets routed unalike (first drawing).** A track allocator chose each net's neighbours, so x1n had 190.7 fF against x1p's 175.1 fF and 7.95 fF to outn against x1p's 0.12 fF to outp. In the redraw each paired strap is one call that draws both halves as mirror images crossing at the axis. The largest difference of a listed pair is 1.23% (t1p against t1n), and x1's is 0.27% (pair_balance in `signoff run signoff/gain_cell.toml` on commit a0709ef).
+
+**String sections in sequence (first drawing).** Each string's sections lay one after the other, so the input and feedback sections' centroids were 87.6 um apart and a 1%/mm gradient gave 0.09% of gain error. The sections now hold slots about the array's centre, 0.8 um apart at most (centroid in the same run).
+
+**Strips beside the axis left open.** In the first mirrored rows the metal3 crossing of a pair strap sat 1 um from the axis, over the first strips of the two middle units, and Magic reported met2.2 where their vias met the crossing's pads. Every pair row now leaves 3 um at the axis.
+
+**Sources left floating.** LVS found 254 nets against 45, most of them single strips at the rows' bottom edges: the list of terminals tied to the ring was searched for "tag role" as one element in a flat list, so no source reached its ring. The list is now read in pairs.
+
+**A tap column shorted vdd to vss.** The middle tap t1p left the array at slot 10, inside the tap switches' rings, and its metal3 column crossed the metal3 of both rings' supply straps (LVS: "the ports vdd and vss are shorted"). The tap now steps out on metal3 below the switch rows and rises at x = -25 um, outside them.
+
+**The Miller resistor's ground strap crossed its capacitor.** The metal4 strap of rzp's ring ran to the frame at 139 um, across xccp's top plate and bottom-plate contact, shorting zp and outp to vss. The ring is now strapped at the sense resistors' strap height, below the capacitor.
+
+**Two resistor taps at one height.** dr and tail left the replica's resistor on metal2 at the same height, and both run to both sides, so they shorted (LVS: an unmatched net with xmcd's source and both resistor ends). The tail tap is 0.8 um higher.
+
+**fbn crossed ap.** The bottom plates of C_f and the lead capacitor reach fbn's column on metal3, across ap's column (LVS: fbn with an extra gate and switch terminals). ap's column moved outside fbn's.
+
+**Staggered gate contacts.** Below 0.26 um of length the kit's generator alternates the gate contacts of a multi-finger device between top and bottom, so the gate bar over the top missed half the fingers. The 0.15 um switches are drawn one finger a unit.
+
+**String links unbalanced.** With the link tracks in the order of the sections, each n link lay one track beyond its p twin and had other neighbours, and the links differed by 8 to 13% (pair_balance). Mirroring the track order about the middle of each group balanced t1 and t2 (1.2% and 0.5%), but a link and its twin still differ in stub length, and the 5 to 8 fF links differ by up to 30%. They are left out of the pair list, which says why.
+
+**Loop margin lost to the drawn sense node.** With the redraw the common-mode loop at 0 dB read 56.5 deg at ff_hot against 57.75 deg on the first drawing (stab_cell). The sense node cms carries 112 fF of wiring against 63 fF before, which took the sense capacitors' divider from 0.64 to 0.50 at high frequency. The sense capacitors went from 55 to 98 fF (7 x 7 um), and the margin to 60.3 deg (stab_cell at ff_hot with only the sense capacitors changed).
+
+**C_f sized on an estimate.** C_f was 400 fF from R_f C_f = R_in C_sum with a 10 fF estimate of the summing node's wiring. The drawn summing node carries 117 fF, beside the pair's 423 fF of gate and about 100 fF of switch drains at tt (operating point of stab_cell's deck on the schematic), so C_f is now 660 fF (18 x 18 um) and the 0 dB divider is compensated. The lead capacitor, 91 fF, stays above R_in C_sum / R_f = 64 fF as the string's distributed capacitance asks. pm_gain_cell read 59.1 deg at ff_hot, 67.7 at tt and 72.3 at ss_cold (stab_cell on commit c7d7c86), and with the resized CMFB diodes and loads 62.8, 71.6 and 74.6 deg (`signoff run signoff/gain_cell.toml` on commit a0709ef).
+
+**The RC operating point took four minutes.** Magic's RC extraction splits the redrawn cell into 71,920 wire pieces, 60,858 of them on vss, and ngspice reached the operating point only after its dynamic gmin stepping failed and true gmin stepping ran, in four minutes (cell_op at tt on commit cef1423). The wire-resistance run now starts from the shorted run's node voltages (.nodeset) and converges in 19 s to the same solution.
 
 ## Crossed corners
 
