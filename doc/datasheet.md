@@ -183,3 +183,5 @@ The trim curve is the held-step gain that the procedure reads, from a chain reco
 The settling curve is the model's, with readout_ctrl driving its pins, at tt. The offset is the mean of two chop periods of the follower output. On transistors at tt with gain_cell extracted (`make settle`, run once outside CI on commit 5567b18), the change from 00 to 11 stays within 5 mV from 340 us after the change and leaves 0.46 mV at the end of boost.
 
 ![gain_cell layout](gain_cell_layout.png)
+
+gain_cell as drawn by layout/gain_cell.tcl to the floorplan in the design notes, 79,559 um2 (`signoff run signoff/gain_cell.toml` on commit a0709ef). The OTA's rows are mirrored about the vertical axis above the capacitors, the tap switches and the two interleaved feedback strings.
