@@ -2,13 +2,14 @@
 # Lengths are in um. A row is mirrored about x = 0, and a net of the p side has its twin on the
 # n side at the mirrored x.
 
-# Paint a layer over a rectangle
+# Box over a rectangle
 proc area {x1 y1 x2 y2} {
     set s 200.0
     box values [expr {round(min($x1, $x2) * $s)}] [expr {round(min($y1, $y2) * $s)}] \
         [expr {round(max($x1, $x2) * $s)}] [expr {round(max($y1, $y2) * $s)}]
 }
 
+# Paint a layer over a rectangle
 proc rect {layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     paint $layer
