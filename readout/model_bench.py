@@ -172,10 +172,17 @@ def second_order(f_half, f_tenth):
         v = slope(low, f_half, 0.5 ** 0.5)
         if v > 0:
             roots.append((1 / math.sqrt(low), 1 / math.sqrt(v * low ** -1)))
-    if not roots:
-        raise ModelError("no second-order low pass falls to 0.9 at %.4g Hz and to 0.707 at %.4g Hz"
-                         % (f_tenth, f_half))
-    return min(roots, key=lambda root: abs(root[1] - 0.7))
+    if roots:
+        return min(roots, key=lambda root: abs(root[1] - 0.7))
+
+    # A compensated feedback divider leaves a cell at its single pole, where the two points lie
+    # 2.0647 apart, or a hair beyond with the divider's doublet, and no second-order low pass
+    # fits. Up to 2% beyond it the cell is taken as poles at f_half and 100 f_half.
+    single = 1 / math.sqrt(1 / 0.81 - 1)
+    if single * 0.999 <= f_half / f_tenth <= single * 1.02:
+        return 10 * f_half, 10 / 101
+    raise ModelError("no second-order low pass falls to 0.9 at %.4g Hz and to 0.707 at %.4g Hz"
+                     % (f_tenth, f_half))
 
 
 def pedestal(levels, pedestals, vdd, hold=HOLD_CAP, coupling=PEDESTAL_CAP):

@@ -1,5 +1,6 @@
 """Tests of the model bench and the trim search on the model."""
 
+import math
 import os
 import pathlib
 import re
@@ -90,6 +91,23 @@ def test_second_order_known_responses(fn, q):
     found = model_bench.second_order(*low_pass_points(fn, q))
     assert found[0] == pytest.approx(fn, rel=1e-3)
     assert found[1] == pytest.approx(q, rel=1e-3)
+
+
+@pytest.mark.parametrize("beyond", [1.0, 1.0002, 1.015])
+def test_single_pole_cell_keeps_its_corner(beyond):
+    print("a cell at its single pole, the 0.9 point %g times lower still" % beyond)
+    corner = 4.372e6
+    tenth = corner * math.sqrt(1 / 0.81 - 1) / beyond
+    fn, q = model_bench.second_order(corner, tenth)
+    x = corner / fn
+    gain = 1 / math.sqrt((1 - x * x) ** 2 + (x / q) ** 2)
+    assert gain == pytest.approx(0.5 ** 0.5, rel=1e-3)
+
+
+def test_slower_than_a_single_pole_is_refused():
+    corner = 4.372e6
+    with pytest.raises(model_bench.ModelError):
+        model_bench.second_order(corner, corner * math.sqrt(1 / 0.81 - 1) / 1.05)
 
 
 def test_second_order_refuses_swapped_or_missing_points():

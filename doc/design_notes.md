@@ -252,6 +252,8 @@ The first drawing of gain_cell used a row packer and a track allocator. Its faul
 
 **C_f sized on an estimate.** C_f was 400 fF from R_f C_f = R_in C_sum with a 10 fF estimate of the summing node's wiring. The drawn summing node carries 117 fF, beside the pair's 423 fF of gate and about 100 fF of switch drains at tt (operating point of stab_cell's deck on the schematic), so C_f is now 660 fF (18 x 18 um) and the 0 dB divider is compensated. The lead capacitor, 91 fF, stays above R_in C_sum / R_f = 64 fF as the string's distributed capacitance asks. pm_gain_cell read 59.1 deg at ff_hot, 67.7 at tt and 72.3 at ss_cold (stab_cell on commit c7d7c86), and with the resized CMFB diodes and loads 62.8, 71.6 and 74.6 deg (`signoff run signoff/gain_cell.toml` on commit a0709ef).
 
+**The model's fit refused the compensated cell.** With C_f at 660 fF, gain_cell at 0 dB became a single pole at 1/(2 pi R_f C_f), 4.37 MHz at tt, with its 0.9 point at 2.117 MHz, 2.0652 times lower, a hair beyond a single pole's 2.0647. No second-order low pass passes through both points, so every model row of the first clean-clone run after the change had no value. The model bench now takes a cell within 2% beyond a single pole as poles at its -3 dB frequency and 100 times higher, and the model rows read 0.10 to 3.3% at tt (`signoff sim signoff/readout.toml model --corner tt` on commit e985cfa with that change).
+
 **The RC operating point took four minutes.** Magic's RC extraction splits the redrawn cell into 71,920 wire pieces, 60,858 of them on vss, and ngspice reached the operating point only after its dynamic gmin stepping failed and true gmin stepping ran, in four minutes (cell_op at tt on commit cef1423). The wire-resistance run now starts from the shorted run's node voltages (.nodeset) and converges in 19 s to the same solution.
 
 ## Crossed corners
