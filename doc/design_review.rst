@@ -383,6 +383,12 @@ weaker than its rows. Cases T6 to T8 concern gain_cell's layout, which was redra
      - tools/results.py adds what each row simulates and the flow's corners; the timing is read
        from rtl/readout_ctrl.sv; trim.png plots held-step chain records.
      - README and datasheet tables; tests/test_results.py.
+   * - T11
+     - The datasheet gave input noise in nV for uV, a first arrival as settling, no detector offset
+       range, reading from boost's fall, and no word on noisy trim refusals.
+     - documents
+     - Each statement corrected.
+     - doc/datasheet.md.
 
 An independent reading of the changes above (the follower level, the model's view and its block
 benches, and the servo's benches on the whole chain), by a reader who had no part in them, found the

@@ -54,7 +54,8 @@ echo "block_ped_p = $&ped_p"
 echo "block_ped_n = $&ped_n"
 
 * datasheet timing: hold droop to the next track, time from clk's falling edge to a held sample
-* within 0.1 mV of its final value, and from the rising edge to the follower within 0.1 mV again
+* within 0.1 mV of its final value, and from the rising edge to the output's first arrival within
+* 0.1 mV of the follower (not a settling time)
 meas tran op_early find v(outp) at=83n
 meas tran op_late find v(outp) at=104n
 let droop_uv = 1e6*abs(op_late - op_early)

@@ -29,6 +29,7 @@ The gain codes are 00 for 20 dB, 01 and 10 for 40 dB, and 11 for 60 dB.
 | Sampling clock | 20 MHz, 25 ns high |
 | Load | the macro's own 1 pF a side, which stands for the ADC's sampling capacitors (see Timing) |
 | Chopping rate | 1 MHz square wave at the input |
+| Detector differential DC offset | -16 to +16 mV |
 
 ## Timing
 
@@ -36,7 +37,7 @@ The output stage samples the follower while clk is high and holds while clk is l
 
 | Quantity | Value | Source |
 |---|---|---|
-| clk high (track) | 25 ns at 20 MHz; the output settles to the follower within 0.1 mV 0.21 ns after the rising edge at tt | output_block deck of the model bench, tt, CI run of bb8ff2d |
+| clk high (track) | 25 ns at 20 MHz; the output first comes within 0.1 mV of the follower 0.21 ns after the rising edge at tt, and settles well within the track phase | output_block deck of the model bench, tt, CI run of bb8ff2d |
 | clk low (hold) | 25 ns at 20 MHz | |
 | outp, outn valid | 0.30 ns after clk falls through vdd/2, within 0.1 mV of the held value | output_block deck, tt, CI run of bb8ff2d |
 | droop over the hold | under 1 uV in 21 ns | output_block deck, tt, CI run of bb8ff2d |
@@ -56,7 +57,7 @@ The track phase settles with up to 8 pF added, and the gain falls by 0.2 to 0.4%
 
 At 60 dB the last five held samples of each chop half period spread by at most 0.063% of the step at tt, ss_cold and ff_hot (row plateau), and by at most 0.082% at the crossed corners (make crossed on commit 812bb5d).
 
-The offset servo's high-pass corner is 0.55 to 0.87 kHz at every gain code, far below the 1 MHz chopping rate, so a chopped square passes with flat plateaus and the detector's DC offset is cancelled.
+The offset servo's high-pass corner is 0.55 to 0.87 kHz at every gain code, far below the 1 MHz chopping rate, so a chopped square passes with flat plateaus, and a detector DC offset within +/-16 mV is cancelled.
 
 ## Power-up and gain changes
 
@@ -70,7 +71,7 @@ The column controller rtl/readout_ctrl.sv drives gain0, gain1, trim0 to trim3 an
 | trim_req[3:0] | in | requested trim code, asynchronous |
 | gain0, gain1, trim0 to trim3, boost | out | to the macro's pins |
 
-Each request bit passes two synchroniser flops, and a new code is taken only when it has been stable for two clk cycles. During and after reset the outputs are gain 00 (20 dB), trim code 8 and boost high. Boost stays high for BOOST_CYCLES (16384, 819.2 us) after reset is released and after every gain change, and a gain change during boost restarts the count. A trim change is taken without boost. Hold off reading the column until boost falls.
+Each request bit passes two synchroniser flops, and a new code is taken only when it has been stable for two clk cycles. During and after reset the outputs are gain 00 (20 dB), trim code 8 and boost high. Boost stays high for BOOST_CYCLES (16384, 819.2 us) after reset is released and after every gain change, and a gain change during boost restarts the count. A trim change is taken without boost. Hold off reading the column until one chop period after boost falls, because the falling edge of boost disturbs the output for a few samples at 60 dB.
 
 | Sequence | What the controller does |
 |---|---|
@@ -92,7 +93,7 @@ from readout import trim
 code, gain, measured = trim.search(measure)
 ```
 
-`measure(code)` must return the settled 60 dB gain at that code and raise on a bad record. readout/measure.py gives `record_gain(time, value, first_edge, step)`, which reads held samples and refuses a record that is missing, not finite, short of samples, in the wrong phase, or whose samples within a level spread by more than 2% of the step. The search raises `trim.TrimError` at once when `measure` returns a gain that is not a finite number within 850 to 1150, or a gain that does not rise with the code against every code measured before it (a trim wired backwards), so your measurement must resolve one step. It keeps the code whose gain is nearest 1000 and raises `trim.TrimError` when that gain is more than one step (0.53%) from 1000. A part whose trim is refused keeps readout_ctrl's reset code 8. On the transistor chain the search lands on code 8 at tt, ss_cold and ff_hot, and the trimmed gain then stays within 997.6 to 1000.6 at those corners. On the model with a planted gain error of +3% or -3% it lands within 0.28% of 1000 at every corner (rows trim_plus and trim_minus), and within 0.32% at tt when the input carries the chain's noise from .noise and the source's own, with 3000 chop periods a trial (rows trim_noise_plus and trim_noise_minus). With that noise a single chop period reads the gain to about 8%, so your `measure` should average at least 3000 periods when it trims a real part.
+`measure(code)` must return the settled 60 dB gain at that code and raise on a bad record. readout/measure.py gives `record_gain(time, value, first_edge, step)`, which reads held samples and refuses a record that is missing, not finite, short of samples, in the wrong phase, or whose samples within a level spread by more than 2% of the step. The search raises `trim.TrimError` at once when `measure` returns a gain that is not a finite number within 850 to 1150, or a gain that does not rise with the code against every code measured before it (a trim wired backwards), so your measurement must resolve one step. It keeps the code whose gain is nearest 1000 and raises `trim.TrimError` when that gain is more than one step (0.53%) from 1000. A part whose trim is refused keeps readout_ctrl's reset code 8. On the transistor chain the search lands on code 8 at tt, ss_cold and ff_hot, and the trimmed gain then stays within 997.6 to 1000.6 at those corners. On the model with a planted gain error of +3% or -3% it lands within 0.28% of 1000 at every corner (rows trim_plus and trim_minus), and within 0.32% at tt when the input carries the chain's noise from .noise and the source's own, with 3000 chop periods a trial (rows trim_noise_plus and trim_noise_minus). With that noise a single chop period reads the gain to about 8%, so your `measure` should average at least 3000 periods when it trims a real part. Noise can still read two adjacent codes out of order, and the search then raises `trim.TrimError`, so repeat the search before you reject the part.
 
 ## Results
 
@@ -170,7 +171,7 @@ From `signoff run signoff/readout.toml` of 2026-12-21 18:27 on commit bb8ff2d (v
 
 ![Noise spectrum](datasheet/noise.png)
 
-The noise spectrum is from `.noise` of the whole chain with gain_cell extracted and the sampling switch held closed. ngspice has no periodic noise analysis, so the held samples' noise is an estimate: sampling folds the whole output spectrum into the 10 MHz Nyquist band, so its integral is the held samples' rms noise, 41.6 mV rms differential at 60 dB and tt (`make datasheet` on commit 286645b), 41.6 nV rms referred to the input. The hold capacitors' kT/C is part of it, about 91 uV rms differential at 27 C (28.8 nV/rtHz at the output over the Nyquist band), which is negligible beside the chain's own noise.
+The noise spectrum is from `.noise` of the whole chain with gain_cell extracted and the sampling switch held closed. ngspice has no periodic noise analysis, so the held samples' noise is an estimate: sampling folds the whole output spectrum into the 10 MHz Nyquist band, so its integral is the held samples' rms noise, 41.6 mV rms differential at 60 dB and tt (`make datasheet` on commit 286645b), 41.6 uV rms referred to the input. The hold capacitors' kT/C is part of it, about 91 uV rms differential at 27 C (28.8 nV/rtHz at the output over the Nyquist band), which is negligible beside the chain's own noise.
 
 ![Spectrum of the held samples](datasheet/thd.png)
 
