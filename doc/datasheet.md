@@ -55,9 +55,9 @@ The two 1 pF hold capacitors stand for the ADC's sampling capacitors: in the arr
 
 The track phase settles with up to 8 pF added, and the gain falls by 0.2 to 0.4% because the switch's pedestal is shared with the added capacitance. Trim the part with its ADC connected, so that the trim includes this.
 
-At 60 dB the last five held samples of each chop half period spread by at most 0.063% of the step at tt, ss_cold and ff_hot (row plateau), and by at most 0.082% at the crossed corners (make crossed on commit 812bb5d).
+At 60 dB the last five held samples of each chop half period spread by at most 0.064% of the step at tt, ss_cold and ff_hot (row plateau, clean-clone CI run of 7a36ca9), and by at most 0.082% at the crossed corners (make crossed on commit 812bb5d).
 
-The offset servo's high-pass corner is 0.55 to 0.87 kHz at every gain code, far below the 1 MHz chopping rate, so a chopped square passes with flat plateaus, and a detector DC offset within +/-16 mV is cancelled.
+The offset servo's high-pass corner is 0.54 to 0.87 kHz at every gain code (rows highpass and highpass_codes, clean-clone CI run of 7a36ca9), far below the 1 MHz chopping rate, so a chopped square passes with flat plateaus, and a detector DC offset within +/-16 mV is cancelled.
 
 ## Power-up and gain changes
 
@@ -79,9 +79,9 @@ Each request bit passes two synchroniser flops, and a new code is taken only whe
 | gain change | change gain_req; gain0 and gain1 move on the fourth falling edge of clk after the first edge that samples the request, once three samples agree, 200 to 250 ns after the request, and boost runs 16384 cycles |
 | trim change | change trim_req; the code moves on the same fourth falling edge, with no boost |
 
-The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. The offset stays within 5 mV from 326 us after the change at tt, 477 us at ss_cold and 285 us at ff_hot (00 to 11, the slower change), so the 819 us boost has a margin of at least 1.72, and at its end the offset is at most 0.18 mV (rows settle_model and boost_margin). The curve below shows both changes at tt.
+The boost count comes from the gain change on the model, with readout_ctrl itself driving the model's pins (bench settle_model). With 4 mV of detector offset and a full-scale chopped step, a change from 00 to 11 drives the output beyond full scale until the servo has caught up, and the change back leaves about 0.2 V. The offset stays within 5 mV from 327 us after the change at tt, 478 us at ss_cold and 285 us at ff_hot (00 to 11, the slower change), so the 819 us boost has a margin of at least 1.71, and at its end the offset is at most 0.17 mV (rows settle_model and boost_margin, clean-clone CI run of 7a36ca9). The curve below shows both changes at tt.
 
-The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within 12.3 mV by the end of the controller's 16384-cycle boost, and the output offset is at most 0.82 mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot (rows startup_servo and startup_offset).
+The servo has no precharge pin. During the boost after reset, its common-mode slew aid lifts the integrator from a discharged start. After a supply ramp with 4 mV of detector offset, the integrator reaches its operating point within 12.3 mV by the end of the controller's 16384-cycle boost, and the output offset is at most 0.82 mV 1 ms after the ramp. Both hold at tt, ss_cold and ff_hot (rows startup_servo and startup_offset, clean-clone CI run of 7a36ca9).
 
 ## Setting the trim
 
@@ -93,37 +93,37 @@ from readout import trim
 code, gain, measured = trim.search(measure)
 ```
 
-`measure(code)` must return the settled 60 dB gain at that code and raise on a bad record. readout/measure.py gives `record_gain(time, value, first_edge, step)`, which reads held samples and refuses a record that is missing, not finite, short of samples, in the wrong phase, or whose samples within a level spread by more than 2% of the step. The search raises `trim.TrimError` at once when `measure` returns a gain that is not a finite number within 850 to 1150, or a gain that does not rise with the code against every code measured before it (a trim wired backwards), so your measurement must resolve one step. It keeps the code whose gain is nearest 1000 and raises `trim.TrimError` when that gain is more than one step (0.53%) from 1000. A part whose trim is refused keeps readout_ctrl's reset code 8. On the transistor chain the search lands on code 8 at tt, ss_cold and ff_hot, and the trimmed gain then stays within 997.6 to 1000.6 at those corners. On the model with a planted gain error of +3% or -3% it lands within 0.28% of 1000 at every corner (rows trim_plus and trim_minus), and within 0.32% at tt when the input carries the chain's noise from .noise and the source's own, with 3000 chop periods a trial (rows trim_noise_plus and trim_noise_minus). With that noise a single chop period reads the gain to about 8%, so your `measure` should average at least 3000 periods when it trims a real part. Noise can still read two adjacent codes out of order, and the search then raises `trim.TrimError`, so repeat the search before you reject the part.
+`measure(code)` must return the settled 60 dB gain at that code and raise on a bad record. readout/measure.py gives `record_gain(time, value, first_edge, step)`, which reads held samples and refuses a record that is missing, not finite, short of samples, in the wrong phase, or whose samples within a level spread by more than 2% of the step. The search raises `trim.TrimError` at once when `measure` returns a gain that is not a finite number within 850 to 1150, or a gain that does not rise with the code against every code measured before it (a trim wired backwards), so your measurement must resolve one step. It keeps the code whose gain is nearest 1000 and raises `trim.TrimError` when that gain is more than one step (0.53%) from 1000. A part whose trim is refused keeps readout_ctrl's reset code 8. In the clean-clone CI run of 7a36ca9, the search on the transistor chain lands on code 8 at tt, ss_cold and ff_hot, and the trimmed gain then stays within 997.5 to 1000.3 at those corners. On the model with a planted gain error of +3% or -3% it lands within 0.27% of 1000 at every corner (rows trim_plus and trim_minus), and within 0.31% at tt when the input carries the chain's noise from .noise and the source's own, with 3000 chop periods a trial (rows trim_noise_plus and trim_noise_minus). With that noise a single chop period reads the gain to about 8%, so your `measure` should average at least 3000 periods when it trims a real part. Noise can still read two adjacent codes out of order, and the search then raises `trim.TrimError`, so repeat the search before you reject the part.
 
 ## Results
 
 The table is written by tools/results.py from the last `signoff run signoff/readout.toml`. Its last column says what each row simulates. Only gain_cell is drawn, so every transistor row whose bench contains gain_cell simulates its extracted netlist (C only) with the other cells' schematics, except headroom_gain and ron_taps, which read gain_cell's devices by name on its schematic. The model rows simulate the Verilog-A model with its parameters from the blocks' own benches at the corner, and the flow rows give the flow's own Liberty corners.
 
 <!-- results: generated by tools/results.py, do not edit by hand -->
-From `signoff run signoff/readout.toml` of 2026-12-21 18:27 on commit bb8ff2d (verdict PASS). The last column says what each row simulates: the model, the transistors with gain_cell's extracted netlist and the other cells' schematics, or the schematic alone. Rows printed as missed are on signoff/pending.
+From `signoff run signoff/readout.toml` of 2026-12-22 14:45 on commit 7a36ca9 (verdict PASS). The last column says what each row simulates: the model, the transistors with gain_cell's extracted netlist and the other cells' schematics, or the schematic alone. Rows printed as missed are on signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
 |---|---|---|---|---|---|---|---|---|
-| 60 dB settled step gain at mid trim, whole chain on transistors | at least 961.6, at most 1041.6 | 1000 |  | tt | 1000 | 1000 | met | transistors, gain_cell extracted, other cells schematic |
-| 60 dB settled step gain at mid trim, whole chain on transistors, every corner | at least 961.6, at most 1041.6 | 997.58 |  | ss_cold | 997.58 | 1000.6 | met | transistors, gain_cell extracted, other cells schematic |
-| trimmed 60 dB gain, transistors | at least 990, at most 1010 | 1000 |  | tt | 1000 | 1000 | met | transistors, gain_cell extracted, other cells schematic |
-| trimmed 60 dB gain, transistors with the second cell extracted once drawn | at least 970, at most 1030 | 997.58 |  | ss_cold | 997.58 | 1000.6 | met | transistors, gain_cell extracted, other cells schematic |
-| -3 dB bandwidth at 60 dB | at least 3 | 6.5883 | MHz | ss_cold | 6.5883 | 8.8406 | met | transistors, gain_cell extracted, other cells schematic |
-| high-pass corner of the offset loop at 60 dB | at most 5 | 0.86543 | kHz | ff_hot | 0.60698 | 0.86543 | met | transistors, gain_cell extracted, other cells schematic |
-| peaking of the offset loop above the midband gain | at most 1 | 2.9252e-05 | dB | tt | 1.9102e-05 | 2.9252e-05 | met | transistors, gain_cell extracted, other cells schematic |
+| 60 dB settled step gain at mid trim, whole chain on transistors | at least 961.6, at most 1041.6 | 999.87 |  | tt | 999.87 | 999.87 | met | transistors, gain_cell extracted, other cells schematic |
+| 60 dB settled step gain at mid trim, whole chain on transistors, every corner | at least 961.6, at most 1041.6 | 997.51 |  | ss_cold | 997.51 | 1000.3 | met | transistors, gain_cell extracted, other cells schematic |
+| trimmed 60 dB gain, transistors | at least 990, at most 1010 | 999.87 |  | tt | 999.87 | 999.87 | met | transistors, gain_cell extracted, other cells schematic |
+| trimmed 60 dB gain, transistors with the second cell extracted once drawn | at least 970, at most 1030 | 997.51 |  | ss_cold | 997.51 | 1000.3 | met | transistors, gain_cell extracted, other cells schematic |
+| -3 dB bandwidth at 60 dB | at least 3 | 6.3366 | MHz | ss_cold | 6.3366 | 8.4544 | met | transistors, gain_cell extracted, other cells schematic |
+| high-pass corner of the offset loop at 60 dB | at most 5 | 0.86492 | kHz | ff_hot | 0.60655 | 0.86492 | met | transistors, gain_cell extracted, other cells schematic |
+| peaking of the offset loop above the midband gain | at most 1 | 3.2896e-05 | dB | ss_cold | 1.323e-05 | 3.2896e-05 | met | transistors, gain_cell extracted, other cells schematic |
 | phase margin of the input-cell OTAs, differential and common-mode loops | at least 55 | 58.995 | deg | ff_hot | 58.995 | 83.75 | met | transistors, input cell schematic |
-| phase margin of the gain-cell OTAs, differential loop, both gain settings | at least 55 | 62.232 | deg | ff_hot | 62.232 | 86.596 | met | transistors, gain_cell extracted, other cells schematic |
-| phase margin of the gain-cell common-mode feedback loops | at least 55 | 57.754 | deg | ff_hot | 57.754 | 77.447 | met | transistors, gain_cell extracted, other cells schematic |
-| THD at 0.8 Vpp differential, 1 MHz, into the sampled load | at most -40 | -60.59 | dB | ss_cold | -60.59 | -60.59 | met | transistors, gain_cell extracted, other cells schematic |
-| pre-trim midband gain at 60 dB inside the trim span, 30 mismatch samples | at least 961.6, at most 1041.6 | 989.86 |  | ss_cold sample 30 | 989.86 | 996.38 | met | transistors, gain_cell extracted, other cells schematic |
-| pre-trim gain sigma over mean, printed | no limit | 0.0015479 |  | ss_cold, sigma/mean of 30 samples | 0.0015479 | 0.0015479 | measured (stretch) | transistors, gain_cell extracted, other cells schematic |
-| magnitude of the differential output offset after cancellation, 30 mismatch samples | at most 20 | 2.4889 | mV | ss_cold sample 17 | 0.031448 | 2.4889 | met | transistors, gain_cell extracted, other cells schematic |
-| input-referred noise at 1 MHz and 60 dB, source resistors noiseless, schematic .noise | at most 20 | 14.753 | nV/rtHz | ff_hot | 12.715 | 14.753 | met | transistors, gain_cell extracted, other cells schematic |
-| supply power in every gain setting, transistors | at most 12 | 6.0125 | mW | tt gain_code=0 | 6.0038 | 6.0125 | met | transistors, gain_cell extracted, other cells schematic |
-| trimmed gain error on the model with a planted +3% gain error | at most 1 | 0.1423 | % | ss_cold | 0.059 | 0.1423 | met | model, parameters from block benches with gain_cell extracted |
-| trimmed gain error on the model with a planted -3% gain error | at most 1 | 0.2713 | % | ss_cold | 0.2155 | 0.2713 | met | model, parameters from block benches with gain_cell extracted |
-| model against transistors on the 60 dB gain at the same corner | at most 2 | 0.3055 | % | ss_cold | 0.0687 | 0.3055 | met | model against transistors, gain_cell extracted |
-| 10 ms model record: noise after subtracting adjacent phases with 1/f input noise of 1 MHz corner, over the white-only case | at least 0.8, at most 1.2 | 1.4556 |  | tt | 1.4556 | 1.4556 | missed (stretch) | model, parameters from block benches with gain_cell extracted |
+| phase margin of the gain-cell OTAs, differential loop, both gain settings | at least 55 | 62.011 | deg | ff_hot | 62.011 | 85.951 | met | transistors, gain_cell extracted, other cells schematic |
+| phase margin of the gain-cell common-mode feedback loops | at least 55 | 66.596 | deg | ff_hot | 66.596 | 82.401 | met | transistors, gain_cell extracted, other cells schematic |
+| THD at 0.8 Vpp differential, 1 MHz, into the sampled load | at most -40 | -60.57 | dB | ss_cold | -60.57 | -60.57 | met | transistors, gain_cell extracted, other cells schematic |
+| pre-trim midband gain at 60 dB inside the trim span, 30 mismatch samples | at least 961.6, at most 1041.6 | 990.09 |  | ss_cold sample 16 | 990.09 | 997.45 | met | transistors, gain_cell extracted, other cells schematic |
+| pre-trim gain sigma over mean, printed | no limit | 0.0021798 |  | ss_cold, sigma/mean of 30 samples | 0.0021798 | 0.0021798 | measured (stretch) | transistors, gain_cell extracted, other cells schematic |
+| magnitude of the differential output offset after cancellation, 30 mismatch samples | at most 20 | 2.6239 | mV | ss_cold sample 9 | 0.039577 | 2.6239 | met | transistors, gain_cell extracted, other cells schematic |
+| input-referred noise at 1 MHz and 60 dB, source resistors noiseless, schematic .noise | at most 20 | 14.752 | nV/rtHz | ff_hot | 12.712 | 14.752 | met | transistors, gain_cell extracted, other cells schematic |
+| supply power in every gain setting, transistors | at most 12 | 6.0036 | mW | tt gain_code=0 | 5.9949 | 6.0036 | met | transistors, gain_cell extracted, other cells schematic |
+| trimmed gain error on the model with a planted +3% gain error | at most 1 | 0.1532 | % | ss_cold | 0.1059 | 0.1532 | met | model, parameters from block benches with gain_cell extracted |
+| trimmed gain error on the model with a planted -3% gain error | at most 1 | 0.2692 | % | ss_cold | 0.2487 | 0.2692 | met | model, parameters from block benches with gain_cell extracted |
+| model against transistors on the 60 dB gain at the same corner | at most 2 | 0.3013 | % | ss_cold | 0.0546 | 0.3013 | met | model against transistors, gain_cell extracted |
+| 10 ms model record: noise after subtracting adjacent phases with 1/f input noise of 1 MHz corner, over the white-only case | at least 0.8, at most 1.2 | 1.4569 |  | tt | 1.4569 | 1.4569 | missed (stretch) | model, parameters from block benches with gain_cell extracted |
 | self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | setup slack at the slow corner | at least 0 | 22.355 | ns | ss_100C_1v60 | 22.355 | 22.355 | met | routed readout_ctrl, sky130_fd_sc_hd |
@@ -132,33 +132,33 @@ From `signoff run signoff/readout.toml` of 2026-12-21 18:27 on commit bb8ff2d (v
 | hold slack at the fast corner | at least 0 | 0.3933 | ns | ff_n40C_1v95 | 0.3933 | 0.3933 | met | routed readout_ctrl, sky130_fd_sc_hd |
 | routing and DRC violations of the routed logic | at most 0 | 0 |  | ss_100C_1v60 and ff_n40C_1v95 | 0 | 0 | met | routed readout_ctrl, sky130_fd_sc_hd |
 | least Vds - Vdsat in the input cell, input common mode vdd/2 - 0.1 V and + 0.1 V | at least 50 | 66.907 | mV | ff_hot | 66.907 | 70.775 | met | transistors, gain_cell extracted, other cells schematic |
-| least Vds - Vdsat of both gain cells in the whole chain, detector common mode vdd/2 - 0.1 V and + 0.1 V, every gain code, gain_cell on its schematic | at least 50 | 69.508 | mV | ss_cold | 69.508 | 105.11 | met | transistors, gain_cell schematic in the whole chain |
+| least Vds - Vdsat of both gain cells in the whole chain, detector common mode vdd/2 - 0.1 V and + 0.1 V, every gain code, gain_cell on its schematic | at least 50 | 59.066 | mV | ss_cold | 59.066 | 63.157 | met | transistors, gain_cell schematic in the whole chain |
 | follower gain at the -0.2 V peak of full scale over its gain at rest, so the sink stays saturated | at least 0.95 | 0.98766 |  | ff_hot | 0.98766 | 0.98964 | met | transistors, output stage and bias schematic |
-| largest on resistance of a tap, trim or feedback-capacitor switch, gain_cell on its schematic | at most 1000 | 876 | Ohm | ss_cold | 104.07 | 876 | met | transistors, gain_cell schematic in the whole chain |
-| output offset with +16 mV and -16 mV of differential offset at the input | at most 20 | 3.4465 | mV | ff_hot | 2.9102 | 3.4465 | met | transistors, gain_cell extracted, other cells schematic |
-| gm1's mean current with the full-scale chopped step through the whole chain and 10 mV of offset at the follower outputs, over the offset alone | at least 0.9, at most 1.1 | 0.98803 |  | ff_hot | 0.98803 | 0.99164 | met | transistors, gain_cell extracted, other cells schematic |
-| high-pass corner at gain codes 00, 01 and 10 | at most 5 | 0.87098 | kHz | ff_hot | 0.54509 | 0.87098 | met | transistors, gain_cell extracted, other cells schematic |
-| output common mode of both gain cells 1 ms after a supply ramp from discharged nodes at codes 00 and 11, against the operating point | at most 50 | 0.0077554 | mV | ss_cold | 8.8351e-05 | 0.0077554 | met | transistors, gain_cell extracted, other cells schematic |
-| servo integrator common mode at the end of a 16384-cycle boost after a supply ramp from discharged nodes, codes 00 and 11, against the operating point | at most 50 | 12.307 | mV | ff_hot | 0.1353 | 12.307 | met | transistors, gain_cell extracted, other cells schematic |
-| differential output offset 1 ms after a supply ramp from discharged nodes with 4 mV of input offset, codes 00 and 11 | at most 20 | 0.82367 | mV | ss_cold | 0.12637 | 0.82367 | met | transistors, gain_cell extracted, other cells schematic |
-| phase margin of the servo integrator's common-mode loop in the whole chain, every gain code, boost off and on | at least 55 | 90.629 | deg | ss_cold | 90.629 | 102.78 | met | transistors, gain_cell extracted, other cells schematic |
-| least ratio of a servo node's current to the off-state leakage of the devices on it, whole chain at code 11 in normal mode | at least 10 | 20.078 |  | ff_hot | 20.078 | 55.415 | met | transistors, gain_cell extracted, other cells schematic |
-| differential output swing of the thd bench, peak to peak | at least 0.8 | 0.8147 | V | ss_cold | 0.8147 | 0.8147 | met | transistors, gain_cell extracted, other cells schematic |
-| least loop gain at 10 kHz of the four loops of gain_cell and trim_cell | at least 300 | 660.14 |  | ff_hot | 660.14 | 954.71 | met | transistors, gain_cell extracted, other cells schematic |
+| largest on resistance of a tap, trim or feedback-capacitor switch, gain_cell on its schematic | at most 1000 | 879.78 | Ohm | ss_cold | 104.18 | 879.78 | met | transistors, gain_cell schematic in the whole chain |
+| output offset with +16 mV and -16 mV of differential offset at the input | at most 20 | 3.4446 | mV | ff_hot | 2.91 | 3.4446 | met | transistors, gain_cell extracted, other cells schematic |
+| gm1's mean current with the full-scale chopped step through the whole chain and 10 mV of offset at the follower outputs, over the offset alone | at least 0.9, at most 1.1 | 0.98821 |  | ff_hot | 0.98821 | 0.99175 | met | transistors, gain_cell extracted, other cells schematic |
+| high-pass corner at gain codes 00, 01 and 10 | at most 5 | 0.87087 | kHz | ff_hot | 0.54453 | 0.87087 | met | transistors, gain_cell extracted, other cells schematic |
+| output common mode of both gain cells 1 ms after a supply ramp from discharged nodes at codes 00 and 11, against the operating point | at most 50 | 0.013904 | mV | ss_cold | 0.00020722 | 0.013904 | met | transistors, gain_cell extracted, other cells schematic |
+| servo integrator common mode at the end of a 16384-cycle boost after a supply ramp from discharged nodes, codes 00 and 11, against the operating point | at most 50 | 12.292 | mV | ff_hot | 0.5795 | 12.292 | met | transistors, gain_cell extracted, other cells schematic |
+| differential output offset 1 ms after a supply ramp from discharged nodes with 4 mV of input offset, codes 00 and 11 | at most 20 | 0.82459 | mV | ss_cold | 0.12627 | 0.82459 | met | transistors, gain_cell extracted, other cells schematic |
+| phase margin of the servo integrator's common-mode loop in the whole chain, every gain code, boost off and on | at least 55 | 90.629 | deg | ss_cold | 90.629 | 102.79 | met | transistors, gain_cell extracted, other cells schematic |
+| least ratio of a servo node's current to the off-state leakage of the devices on it, whole chain at code 11 in normal mode | at least 10 | 20.076 |  | ff_hot | 20.076 | 55.413 | met | transistors, gain_cell extracted, other cells schematic |
+| differential output swing of the thd bench, peak to peak | at least 0.8 | 0.8143 | V | ss_cold | 0.8143 | 0.8143 | met | transistors, gain_cell extracted, other cells schematic |
+| least loop gain at 10 kHz of the four loops of gain_cell and trim_cell | at least 300 | 539.8 |  | ff_hot | 539.8 | 900.16 | met | transistors, gain_cell extracted, other cells schematic |
 | differential loop gain of the input cell at 10 kHz | at least 300 | 420.65 |  | ff_hot | 420.65 | 541.15 | met | transistors, input cell schematic |
 | input cell output common mode 30 us after a supply ramp, and after the supply steps up on discharged nodes, against the operating point | at most 10 | 0.0018099 | mV | ss_cold | 0.00025115 | 0.0018099 | met | transistors, input cell schematic |
-| spread of the last five held samples of each half period, in percent of the step | at most 0.1 | 0.0628 | % | ss_cold | 0.0479 | 0.0628 | met | transistors, gain_cell extracted, other cells schematic |
-| output offset with boost held at code 11, where the servo's common-mode slew aid may stay on, 30 mismatch samples | at most 20 | 2.7845 | mV | ss_cold sample 14 | 0.0038848 | 2.7845 | met | transistors, gain_cell extracted, other cells schematic |
-| model: trimmed gain error with a planted +3% gain error and the input noise of .noise plus the source's, seeded | at most 1 | 0.0909 | % | tt | 0.0909 | 0.0909 | met | model, parameters from block benches with gain_cell extracted |
-| model: trimmed gain error with a planted -3% gain error and the input noise of .noise plus the source's, seeded | at most 1 | 0.3166 | % | tt | 0.3166 | 0.3166 | met | model, parameters from block benches with gain_cell extracted |
-| model: output offset over the last 1 ms of a 10 ms record with a full-scale chopped step and gm1's loads 5% apart | at most 20 | 1.7903 | mV | tt | 1.7903 | 1.7903 | met | model, parameters from block benches with gain_cell extracted |
-| model under readout_ctrl (d_cosim): output offset at the end of boost after gain changes 00 to 11 and 11 to 00, 4 mV of input offset and a full-scale chopped step | at most 20 | 0.1763 | mV | ss_cold | 0.0105 | 0.1763 | met | model, parameters from block benches with gain_cell extracted, under readout_ctrl's RTL |
-| model under readout_ctrl: boost length over the slowest time from a gain change until the output offset stays within 5 mV | at least 1.25 | 1.7188 |  | ss_cold | 1.7188 | 2.8767 | met | model, parameters from block benches with gain_cell extracted, under readout_ctrl's RTL |
-| model against transistors on the 40 dB held-step gain, codes 01 and 10, the chain bench on both views | at most 2 | 0.0997 | % | tt | 0.025 | 0.0997 | met | model against transistors, gain_cell extracted |
-| model against transistors on the 20 dB held-step gain, the chain bench on both views | at most 2 | 0.1034 | % | tt | 0.0027 | 0.1034 | met | model against transistors, gain_cell extracted |
-| model against transistors on the -3 dB bandwidth at 60 dB, the ac bench on both views | at most 10 | 3.8441 | % | tt | 2.5344 | 3.8441 | met | model against transistors, gain_cell extracted |
-| model against transistors on the high-pass corner at 60 dB, the ac bench on both views | at most 10 | 5.0705 | % | ss_cold | 0.7404 | 5.0705 | met | model against transistors, gain_cell extracted |
-| model against transistors on the high-pass corner at gain codes 00, 01 and 10, worst code, the ac bench on both views | at most 10 | 4.9858 | % | ss_cold | 0.6601 | 4.9858 | met | model against transistors, gain_cell extracted |
+| spread of the last five held samples of each half period, in percent of the step | at most 0.1 | 0.0642 | % | ss_cold | 0.0489 | 0.0642 | met | transistors, gain_cell extracted, other cells schematic |
+| output offset with boost held at code 11, where the servo's common-mode slew aid may stay on, 30 mismatch samples | at most 20 | 2.7036 | mV | ss_cold sample 9 | 0.1176 | 2.7036 | met | transistors, gain_cell extracted, other cells schematic |
+| model: trimmed gain error with a planted +3% gain error and the input noise of .noise plus the source's, seeded | at most 1 | 0.1059 | % | tt | 0.1059 | 0.1059 | met | model, parameters from block benches with gain_cell extracted |
+| model: trimmed gain error with a planted -3% gain error and the input noise of .noise plus the source's, seeded | at most 1 | 0.3014 | % | tt | 0.3014 | 0.3014 | met | model, parameters from block benches with gain_cell extracted |
+| model: output offset over the last 1 ms of a 10 ms record with a full-scale chopped step and gm1's loads 5% apart | at most 20 | 1.7999 | mV | tt | 1.7999 | 1.7999 | met | model, parameters from block benches with gain_cell extracted |
+| model under readout_ctrl (d_cosim): output offset at the end of boost after gain changes 00 to 11 and 11 to 00, 4 mV of input offset and a full-scale chopped step | at most 20 | 0.1683 | mV | ss_cold | 0.0183 | 0.1683 | met | model, parameters from block benches with gain_cell extracted, under readout_ctrl's RTL |
+| model under readout_ctrl: boost length over the slowest time from a gain change until the output offset stays within 5 mV | at least 1.25 | 1.7137 |  | ss_cold | 1.7137 | 2.8792 | met | model, parameters from block benches with gain_cell extracted, under readout_ctrl's RTL |
+| model against transistors on the 40 dB held-step gain, codes 01 and 10, the chain bench on both views | at most 2 | 0.1081 | % | tt | 0.0563 | 0.1081 | met | model against transistors, gain_cell extracted |
+| model against transistors on the 20 dB held-step gain, the chain bench on both views | at most 2 | 0.1368 | % | tt | 0.0385 | 0.1368 | met | model against transistors, gain_cell extracted |
+| model against transistors on the -3 dB bandwidth at 60 dB, the ac bench on both views | at most 10 | 3.321 | % | tt | 2.9053 | 3.321 | met | model against transistors, gain_cell extracted |
+| model against transistors on the high-pass corner at 60 dB, the ac bench on both views | at most 10 | 5.1309 | % | ss_cold | 0.7456 | 5.1309 | met | model against transistors, gain_cell extracted |
+| model against transistors on the high-pass corner at gain codes 00, 01 and 10, worst code, the ac bench on both views | at most 10 | 5.0102 | % | ss_cold | 0.637 | 5.0102 | met | model against transistors, gain_cell extracted |
 <!-- end of results -->
 
 ## Curves
